@@ -1,0 +1,76 @@
+VARLIN kickback on the hold node and the references at each strobe
+.include spice/varlin_core.spice
+.include spice/varlin_control_cosim.spice
+.include benches/environment.inc
+
+* THERMISTOR
+* 75 C puts the fine references on the top segment, where the LSB is smallest.
+vtemperature temperature 0 75
+vpowerdown pd_source 0 0
+
+* MACRO
+* Core and control are placed apart here so that the strobes can be probed.
+xcore vin vref sample ladder_en strobe_c1 strobe_c5 strobe_f
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ c1 c5 f1 f2 f3 vdd 0 varlin_core
+xcontrol clk rst_n pd c1 c5 f1 f2 f3 sample ladder_en strobe_c1 strobe_c5 strobe_f
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ code0 code1 code2 code3 code4 code5 valid vdd 0 varlin_control_cosim
+
+.tran 0.05n 1300n 0 0.25n
+.save v(strobe_c1) v(strobe_c5) v(strobe_f) v(vdd)
++ v(xcore.vhold) v(xcore.s4) v(xcore.r1) v(xcore.r2) v(xcore.r3)
+
+* Each window runs from the strobe's rise to just before its fall, since the
+* references are switched on purpose at the edge that ends the strobe.
+.control
+run
+let half = 0.5*v(vdd)[0]
+let worst = 0
+
+* A failed measure keeps its old value, so every strobe time starts out negative.
+let c1_on = -1
+let c1_off = -1
+let coarse_on = -1
+let coarse_off = -1
+let c5_on = -1
+let c5_off = -1
+let fine_on = -1
+let fine_off = -1
+meas tran c1_on when v(strobe_c1)=$&half rise=1
+meas tran c1_off when v(strobe_c1)=$&half fall=1
+meas tran coarse_on when v(strobe_f)=$&half rise=1
+meas tran coarse_off when v(strobe_f)=$&half fall=1
+meas tran c5_on when v(strobe_c5)=$&half rise=1
+meas tran c5_off when v(strobe_c5)=$&half fall=1
+meas tran fine_on when v(strobe_f)=$&half rise=2
+meas tran fine_off when v(strobe_f)=$&half fall=2
+
+foreach window c1 coarse c5 fine
+  let start = {$window}_on - 0.5n
+  let stop = {$window}_off - 0.3n
+  foreach node vhold s4 r1 r2 r3
+    meas tran base_{$window}_{$node} find v(xcore.{$node}) at=$&start
+    meas tran high_{$window}_{$node} max v(xcore.{$node}) from=$&start to=$&stop
+    meas tran low_{$window}_{$node} min v(xcore.{$node}) from=$&start to=$&stop
+    let up = high_{$window}_{$node} - base_{$window}_{$node}
+    let down = base_{$window}_{$node} - low_{$window}_{$node}
+    if up gt worst
+      let worst = up
+    end
+    if down gt worst
+      let worst = down
+    end
+  end
+end
+
+let found = (c1_on gt 0) and (c1_off gt c1_on) and (coarse_on gt 0) and (coarse_off gt coarse_on)
+let found = found and (c5_on gt 0) and (c5_off gt c5_on) and (fine_on gt 0) and (fine_off gt fine_on)
+let peak_mv = 1000*worst
+if found
+  echo "peak_mv = $&peak_mv"
+else
+  echo "a strobe is missing: no figure"
+end
+.endc
+.end

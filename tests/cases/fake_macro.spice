@@ -1,0 +1,26 @@
+* Stand-in for the macro in tests of the bench measurements. It puts out
+* fake_code1 to fake_code4 with a valid pulse at 1300, 2300, 3300 and 4300 ns
+* (fake_valids pulses in all), and its sample node falls at 400, 1400, 2400
+* and 3400 ns.
+.subckt varlin_cosim vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd vss
+.func step(t0) {time > t0 ? 1 : 0}
+.func fake_code() {fake_code1*step(1300n) + (fake_code2 - fake_code1)*step(2300n)
++ + (fake_code3 - fake_code2)*step(3300n) + (fake_code4 - fake_code3)*step(4300n)}
+.func bit(k) {vdd*(floor(fake_code()/2^k) - 2*floor(fake_code()/2^(k + 1)))}
+.func pulses(first, count) {(count > 0.5)*(step(first) - step(first + 62n)) + (count > 1.5)*(step(first + 1u) - step(first + 1.062u))
++ + (count > 2.5)*(step(first + 2u) - step(first + 2.062u)) + (count > 3.5)*(step(first + 3u) - step(first + 3.062u))}
+b0 code0 vss v = {bit(0)}
+b1 code1 vss v = {bit(1)}
+b2 code2 vss v = {bit(2)}
+b3 code3 vss v = {bit(3)}
+b4 code4 vss v = {bit(4)}
+b5 code5 vss v = {bit(5)}
+bvalid valid vss v = {vdd*pulses(1300n, fake_valids)}
+bsample sample vss v = {vdd*(step(275n) - step(400n) + step(1275n) - step(1400n) + step(2275n) - step(2400n)
++ + step(3275n) - step(3400n))}
+rvin vin vss 1G
+rvref vref vss 1G
+rclk clk vss 1G
+rrst rst_n vss 1G
+rpd pd vss 1G
+.ends varlin_cosim
