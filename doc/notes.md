@@ -1,0 +1,143 @@
+# Design notes
+
+Each design failure met while building VARLIN, with its cause and fix. Figures
+are from the schematic unless a note says otherwise.
+
+## Ladders and multiplexers
+- **rhigh width off by 10%.** The kit's subcircuit passes W = w + xw and the
+  r3_cmc model adds xw again, so the net width is w + 2 xw (rhigh w - 0.08 um,
+  rppd w + 0.012 um). Taking the offset once would make a 0.5 um rhigh 10%
+  off. The offsets in scripts/ladder.toml are twice xw, checked against single
+  simulated resistors.
+- **A long switch leaks more.** In this kit the lv NMOS off-state leakage rises
+  with L (0.5 um wide at fast: 88 pA at 0.13 um, 743 pA at 1 um). The mux
+  switches use minimum length, and only the select drivers' PMOS, which is off
+  in power-down, has L = 0.3 um.
+- **Dummies on the flash references added leakage.** Half-size dummies on
+  r1..r3 added about 80 pA of gate leakage on the taps, while r settles about
+  15 time constants in 3 cycles anyway. The dummies were removed.
+- **Select drivers at the leakage budget.** With minimum-length driver PMOS the
+  mux leaked 50 nA at fast. The drivers' PMOS got L = 0.3 um (16 nA).
+- **Ground switch over 25 Ohm at slow.** w = 28 um gave 25.2 Ohm, so the switch
+  is 30 um wide (23.4 Ohm at slow).
+
+## Control
+- **vlnggen names its library after the first .v argument**, so SystemVerilog
+  sources give a file called `.so`. The make rule renames it.
+- **Verilator read a comment as a pragma** (BADVLTPRAGMA) because it began with
+  the tool's name. The comment was reworded.
+- **A missing d_cosim library is no ngspice error.** d_cosim prints a message
+  and runs on with every output at 0. The benches then fail through a missing
+  valid, and `make control` runs before any co-simulated bench.
+
+## Comparator
+- **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
+  unequally between the 1 pF hold side and a 170 kOhm tap. The switches are now
+  0.3 um wide.
+- **Hysteresis of 0.6 mV.** A NOR input loads its decision node differently in
+  each latch state. Matched sense inverters now sit between the decision nodes
+  and the latch.
+- **Offset sigma of 4.4 mV at 0.07 V.** A strong tail gave little integration
+  gain, so the cross pairs' mismatch reached the input almost one to one. A
+  weak tail (2/1 um), larger cross pairs and a 16/0.5 um input pair brought it
+  to 2.4 mV (10 samples at tt).
+- **85 mV dumped onto r1 when the switches closed.** The tail node was never
+  reset, so the bootstrapped gates did not return to their sampled voltage. A
+  tail reset NMOS was added.
+- **16 ns decision at slow and 0.4 V**, so the offset bench printed nothing. Gate
+  bootstrap ate the headroom. The sampling capacitors went from 50 to 100 fF.
+- **46 mV on a 170 kOhm tap and 11 mV on vhold at reset.** The switches closed
+  before the reset had finished. Closing is now delayed by a weak pull-down into
+  20 fF.
+- **Bank leakage of 191 nA at fast.** The off PMOS devices are now 0.3 um long
+  (76 nA). NMOS stacks made the operating point fail at slow, where ngspice fell
+  back to a transient operating point that ignores .ic.
+
+## Kickback
+The kickback row (peak disturbance on vhold, S4 and r1..r3 while a comparator
+strobes, 0.5 mV at most) read 7.8 mV at tt with the first comparator. The
+latch's kick never reached the references, as intended. The spike came from
+each comparator's own NMOS sampling switch: about 0.2 fC of channel charge
+and overlap feedthrough, dumped onto a reference node of about 30 fF within
+100 ps of the switch opening. The attempts, with the row's figure at tt
+(kickback bench, schematic):
+
+1. A half-size NMOS dummy on the reference side, driven one inverter later
+   than the switch: 6.0 mV. Its edge came about 150 ps too late.
+2. 30 kOhm in series with each input, then a dummy driven from strobe: 3.6 mV.
+3. A slower switch edge, a PMOS overlap dummy and a 30 fF local capacitor:
+   1.1 mV, with too much settling time lost.
+4. Two RC sections (10 kOhm and 12 fF each) between pin and switch, a 0.2 um
+   switch, and a PMOS dummy on the pin side driven by its own high-threshold
+   inverter, so that its edge lines up with the switch's turn-off: 1.14 mV.
+   The worst window was now C1 on vhold, where the sample-and-hold's own
+   hold transient (1.1 mV for about 100 ps, between its main NMOS turning off
+   and its dummy turning on) fell inside C1's strobe.
+5. C1 now strobes from the falling clock edge of its cycle, half a cycle after
+   the hold edge, so it samples vhold after that transient. This is a real fix
+   as well, because C1 could otherwise sample vhold mid-transient. The row
+   reads 0.54 mV at tt, now set by the fine flash on r1..r3.
+
+The cost of the input filters is settling. A 26 mV reference step through
+170 kOhm leaves -0.39 mV on the sampling node after three cycles at slow
+(scratch run), against -0.12 mV before. A 0.15 um switch reached 0.46 mV at
+tt but left -0.54 mV of settling error at slow and was not kept. The row stays
+on the pending list with its figure.
+
+## Sample-and-hold
+- **Pedestal of 0.52 mV at tt and 0.74 mV at fast at 0.07 V**, with half-size
+  dummies. Behind the bridge's 4.6 kOhm the switch input is a weak node, so
+  more than half of the channel charge lands on vhold. A 0.3 pF cap_cmim at the
+  switch input brought the pedestal under 0.04 mV at a cost of about 1.4 ns of
+  tau.
+- **Droop at fast is 0.13 mV against 0.2 mV**, mostly gate leakage of the NMOS
+  dummy, which is on during hold. This margin is tied to the 2 um switch width.
+
+## Power-down current
+- **1.66 uA at fast against 1 uA** with the first control (pd bench, schematic).
+  A split run put 1.38 uA in the control, mostly in its 31 flops, 0.20 uA in the
+  core and 0.08 uA in the vref pin. The sequencer (23 flops and their logic)
+  now sits behind an NMOS footer (20 um, 34 Ohm at fast) that opens in
+  power-down, with AND isolation on its outputs, and only the clock stop, the
+  synchronizer and the code register stay powered. The pd bench gives 0.956 uA
+  at fast in the whole signoff run. A scratch split of that current put about
+  0.47 uA in the always-on logic, 0.18 uA in the clock-stop gate switching with
+  clk running and 0.27 uA in the core and vref pin.
+- **The footer needs an isolated p-well in layout.** Every sg13g2 stdcell has a
+  p+ substrate tap under its VSS rail, which on the plain substrate would short
+  the virtual ground to ground. The schematic puts the sequencer's NMOS bodies
+  on the virtual ground, which assumes the kit's isolation box (nBuLay under an
+  NWell ring) around the sequencer.
+- **read_slang flattens by default**, so the sequencer vanished in synthesis.
+  The flow uses `read_slang --keep-hierarchy` and `synth` without `-flatten`.
+- **The code register's inputs came from the gated domain** and would float in
+  power-down. Its enable is an isolated `load`, and its data come from the
+  isolated selects.
+
+## Benches
+- **`vector(n)` starts filled with 0 to n-1**, so a failed measure still printed
+  a figure. Worst cases are formed from measures that exist only when they
+  succeed.
+- **A failed measure keeps its old value.** Every measure in a bench has its
+  own name, and the kickback bench starts every strobe time negative and prints
+  no figure unless each one was found.
+- **`>` in a control block is an output redirect.** Comparisons in control
+  blocks use `gt`.
+- **Transient stopped with 'timestep too small' under gear** in the second
+  conversion at tt, at a clock edge, trouble on the supply branch. A maximum
+  step of 0.25 ns on every co-simulated and gate-level transient cleared it.
+- **Operating points of the co-simulated benches converge only through
+  ngspice's transient fallback** (signoff notes it for conversion, latency,
+  wake and kickback). The comparators' NOR latches may start mid-rail, which
+  costs current but no decision, because every latch is written at its first
+  strobe and the first code that a bench reads comes after all five have
+  fired.
+
+## CI time
+A whole `.ci/run` in a clean clone on 8 cores took 2122 s (2157 s in a second run), against an aim of
+30 minutes. The spec check took 2039 s. The longest single run is the current
+bench at tt (1313 s, gate-level control over two conversions), and it starts
+only after the conversion, latency, wake and offset runs, in the order of the
+locked rows, so it sets the tail. The pd bench at fast took 557 s, the latency
+bench at slow 152 s and a conversion run 85 to 100 s. Removing the 0.25 ns
+step limit from the two gate-level benches did not make them faster.
