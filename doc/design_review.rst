@@ -6,8 +6,8 @@ from the kit's model cards and Liberty. A second review of the plan added the
 cases S1 and S2. Two later changes to the architecture, each made after a
 simulation showed its failing case, are listed as A1 and A2. They have not had
 an independent review yet. Each finding has a failing case, a
-severity, the fix that went into the design and the test or run that now
-covers it. The findings cite "VARLIN plan review" and the second review by
+severity, the fix that went into the design and the test or run that
+exercises its failing case. The findings cite "VARLIN plan review" and the second review by
 number.
 
 .. list-table::
@@ -18,7 +18,7 @@ number.
      - Failing case
      - Severity
      - Fix
-     - Covered by
+     - Test or run
    * - R1
      - The PMOS pair's kick (5 to 12 fC) lands on sub-ladder taps of 55 to
        174 kOhm and moves a fine reference by tens of millivolts against a
