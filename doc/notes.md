@@ -134,10 +134,15 @@ on the pending list with its figure.
   fired.
 
 ## CI time
-A whole `.ci/run` in a clean clone on 8 cores took 2122 s (2157 s in a second run), against an aim of
-30 minutes. The spec check took 2039 s. The longest single run is the current
-bench at tt (1313 s, gate-level control over two conversions), and it starts
-only after the conversion, latency, wake and offset runs, in the order of the
-locked rows, so it sets the tail. The pd bench at fast took 557 s, the latency
-bench at slow 152 s and a conversion run 85 to 100 s. Removing the 0.25 ns
-step limit from the two gate-level benches did not make them faster.
+A whole `.ci/run` in a clean clone with an empty HOME on 8 cores took 1792 s
+in the run of 24 December 2026 at 06:33 UTC, just inside the aim of 30
+minutes; two earlier whole runs on the same day took 2122 s and 2157 s, so the
+margin is not dependable. In the 1792 s run the spec check took 1732 s. The
+times of single runs below come from the creation and last write of each run's
+log in that run. The longest single run is the current bench at tt (1091 s;
+1313 s in the 2122 s run), gate-level control over two conversions, and it
+starts only after the conversion, latency, wake and offset runs, in the order
+of the locked rows, so it sets the tail. The pd bench at fast took 495 s, the
+latency bench at slow 147 s, a wake run 112 to 124 s and a conversion run 55 to
+79 s. Removing the 0.25 ns step limit from the two gate-level benches did not
+make them faster.
