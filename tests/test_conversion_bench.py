@@ -2,7 +2,7 @@ import pytest
 
 from benchdeck import figures, run_deck
 
-BASE = {"vdd": 1.2, "vref": 0.5}
+BASE = {"vdd": 1.2, "vref": 0.5, "fake_slow": 0}
 
 
 def convert(tmp_path, tsense, first, second, valids=2):

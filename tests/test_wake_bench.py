@@ -2,7 +2,7 @@ import pytest
 
 from benchdeck import figures, run_deck
 
-BASE = {"vdd": 1.2, "vref": 0.5, "fake_code1": 0, "fake_code3": 7, "fake_code4": 9}
+BASE = {"vdd": 1.2, "vref": 0.5, "fake_code1": 0, "fake_code3": 7, "fake_code4": 9, "fake_slow": 0}
 
 
 def wake(tmp_path, code_after, valids=4):

@@ -1,14 +1,18 @@
 * Stand-in for the macro in tests of the bench measurements. It puts out
 * fake_code1 to fake_code4 with a valid pulse at 1300, 2300, 3300 and 4300 ns
 * (fake_valids pulses in all), and its sample node falls at 400, 1400, 2400
-* and 3400 ns.
+* and 3400 ns. The valid pulse of conversion fake_slow (1 to 4, or 0 for none)
+* comes 50 ns late.
 .subckt varlin_cosim vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd vss
 .func step(t0) {time > t0 ? 1 : 0}
 .func fake_code() {fake_code1*step(1300n) + (fake_code2 - fake_code1)*step(2300n)
 + + (fake_code3 - fake_code2)*step(3300n) + (fake_code4 - fake_code3)*step(4300n)}
 .func bit(k) {vdd*(floor(fake_code()/2^k) - 2*floor(fake_code()/2^(k + 1)))}
-.func pulses(first, count) {(count > 0.5)*(step(first) - step(first + 62n)) + (count > 1.5)*(step(first + 1u) - step(first + 1.062u))
-+ + (count > 2.5)*(step(first + 2u) - step(first + 2.062u)) + (count > 3.5)*(step(first + 3u) - step(first + 3.062u))}
+* A B-source compares parameters as floats, so equality is taken within 0.5.
+.func late(k) {50n*(abs(fake_slow - k) < 0.5)}
+.func pulse_at(t0) {step(t0) - step(t0 + 62n)}
+.func pulses(first, count) {(count > 0.5)*pulse_at(first + late(1)) + (count > 1.5)*pulse_at(first + 1u + late(2))
++ + (count > 2.5)*pulse_at(first + 2u + late(3)) + (count > 3.5)*pulse_at(first + 3u + late(4))}
 b0 code0 vss v = {bit(0)}
 b1 code1 vss v = {bit(1)}
 b2 code2 vss v = {bit(2)}

@@ -1,13 +1,19 @@
 * Stand-in for the sample-and-hold in tests of its bench. A switch of
-* fake_on Ohm charges fake_hold farad (plus the bench's 750 fF load), a
-* coupling capacitor of fake_couple farad from the sample drive gives the
-* pedestal, and fake_leak Ohm to ground gives the droop.
+* fake_on Ohm (fake_on_down from 1.5 us, so the bench's falling step sees it)
+* charges fake_hold farad plus the bench's 750 fF load. A coupling capacitor
+* of fake_couple farad from the sample drive gives the pedestal, scaled by
+* fake_scale_low, fake_scale_high and fake_scale_mid in the three
+* conversions; each scale changes while sample is low, so it adds no step of
+* its own. fake_leak Ohm to fake_leak_to volt gives the droop.
 .subckt varlin_sample_hold vin vhold sample vdd vss
-sswitch vin vhold sample vss track_switch
-.model track_switch sw vt={vdd/2} vh=0.01 ron={fake_on} roff=1e15
+sswitch vin through sample vss track_switch
+.model track_switch sw vt={vdd/2} vh=0.01 ron=1 roff=1e15
+ron through vhold r = {time < 1.5u ? fake_on - 1 : fake_on_down - 1}
 chold vhold vss {fake_hold}
-ccouple sample vhold {fake_couple}
-rleak vhold vss {fake_leak}
+bkick kick vss v = {v(sample)*(time < 0.5u ? fake_scale_low : (time < 1.5u ? fake_scale_high : fake_scale_mid))}
+ccouple kick vhold {fake_couple}
+vleak_to leak_to vss {fake_leak_to}
+rleak vhold leak_to {fake_leak}
 .ends varlin_sample_hold
 
 .subckt sg13g2_inv_1 y a vdd vss
