@@ -19,13 +19,14 @@ xbank vhold t4 s4 r1 r2 r3 strobe_c1 strobe_c5 strobe_f c1 c5 f1 f2 f3 vdd vss
 + varlin_comparator_bank
 
 * WIRE LOADS
-* Estimates for first-cut routing, about 0.2 fF/um of Metal2 to Metal3.
-cw_vhold vhold vss 30f   $ estimate: 150 um to five comparators
-cw_t4 t4 vss 15f         $ estimate: 70 um from the ladder to C1
-cw_s4 s4 vss 20f         $ estimate: 100 um from the sub ladder to C5
-cw_r1 r1 vss 15f         $ estimate: 70 um mux to F1
-cw_r2 r2 vss 15f         $ estimate: 70 um mux to F2
-cw_r3 r3 vss 15f         $ estimate: 70 um mux to F3
-cw_vl vl vss 10f         $ estimate: 50 um mux to sub ladder
-cw_vu vu vss 10f         $ estimate: 50 um mux to sub ladder
+* Estimates for first-cut routing between the blocks, about 0.2 fF/um of Metal2
+* to Metal3. The wires inside the comparator bank are estimated there.
+cw_vhold vhold vss 30f   $ estimate: 150 um from the sample-and-hold to the bank
+cw_t4 t4 vss 15f         $ estimate: 70 um from the ladder to the bank
+cw_s4 s4 vss 20f         $ estimate: 100 um from the sub ladder to the bank
+cw_r1 r1 vss 15f         $ estimate: 70 um from the mux to the bank
+cw_r2 r2 vss 15f         $ estimate: 70 um from the mux to the bank
+cw_r3 r3 vss 15f         $ estimate: 70 um from the mux to the bank
+cw_vl vl vss 10f         $ estimate: 50 um from the mux to the sub ladder
+cw_vu vu vss 10f         $ estimate: 50 um from the mux to the sub ladder
 .ends varlin_core
