@@ -1,6 +1,7 @@
 sample-and-hold tracking, pedestal and droop
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/varlin_sample_hold.spice
+.include spice/varlin_comparator_bank.spice
 
 .param vlow=0.07 vhigh=0.40 vmid=0.235
 .param rbridge=4.6k
@@ -23,12 +24,14 @@ xdrive sample clock vdd vss sg13g2_inv_1
 xsh vin vhold sample vdd vss varlin_sample_hold
 
 * COMPARATOR LOAD
-* Sampling nodes of the five comparators, which follow vhold during track.
-cload1 vhold vss 150f
-cload2 vhold vss 150f
-cload3 vhold vss 150f
-cload4 vhold vss 150f
-cload5 vhold vss 150f
+* The comparator bank of the core, with its strobes held low, so that its five
+* sampling nodes track vhold throughout and their switches leak into it. The
+* strobes' own disturbance is the kickback bench's. The references sit at mid
+* range, and the wire is the core's estimate from the sample-and-hold to the bank.
+vtaps taps vss {vmid}
+vidle idle vss 0
+xbank vhold taps taps taps taps taps idle idle idle c1 c5 f1 f2 f3 vdd vss varlin_comparator_bank
+cwire_vhold vhold vss 30f
 
 .control
 save v(vhold) v(bridge)

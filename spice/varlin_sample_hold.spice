@@ -25,8 +25,9 @@ xdum_p  vhold dummy_p vhold vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ half of xsw_p
 
 * Behind the bridge's 4.6 kOhm the switch input is a weak node, and without
 * this capacitor well over half of the channel charge goes to vhold, which the
-* half-size dummy cannot cancel. The sample_hold bench (schematic, fast) gave
-* a pedestal of 0.74 mV without it and 0.034 mV with it.
+* half-size dummy cannot cancel. The sample_hold bench (schematic, fast, the
+* comparator bank as load) gave a pedestal of 0.75 mV without it and 0.026 mV
+* with it.
 xsplit  vin vss cap_cmim w=14.1u l=14.1u                      $ 0.3 pF, its pole with the bridge costs about 1.4 ns of tau
 
 * HOLD CAPACITOR

@@ -88,10 +88,17 @@ on the pending list with its figure.
 - **Pedestal of 0.52 mV at tt and 0.74 mV at fast at 0.07 V**, with half-size
   dummies. Behind the bridge's 4.6 kOhm the switch input is a weak node, so
   more than half of the channel charge lands on vhold. A 0.3 pF cap_cmim at the
-  switch input brought the pedestal under 0.04 mV at a cost of about 1.4 ns of
+  switch input brought the pedestal under 0.1 mV at every corner (0.087 mV at
+  slow, 0.026 mV at fast with 0.75 mV without it) at a cost of about 1.4 ns of
   tau.
-- **Droop at fast is 0.13 mV against 0.2 mV**, mostly gate leakage of the NMOS
-  dummy, which is on during hold. This margin is tied to the 2 um switch width.
+- **The sample_hold bench first loaded vhold with five ideal 150 fF
+  capacitors** in place of the comparators. That load could not leak, so the
+  bench could not show what the comparators' switches add to droop. The bench
+  now loads vhold with the comparator bank itself, strobes low so that its five
+  sampling nodes track throughout, and the core's 30 fF wire estimate. With
+  it, tau at slow fell from 13.2 to 12.2 ns, and droop at fast rose from 0.133
+  to 0.165 mV against 0.2 mV, now upward at 0.07 V. The share of each leak was
+  not split out. The margin is tied to the 2 um switch width and its dummy.
 
 ## Power-down current
 - **1.66 uA at fast against 1 uA** with the first control (pd bench, schematic).
