@@ -27,7 +27,7 @@ picks one of four sub-segments. Five comparators do the work of fourteen.
 ## Results
 
 Every figure below comes from one `signoff run signoff/varlin.toml` in a clean
-clone on 24 December 2026, on the schematic: every analog block as kit
+clone of commit a0012ac on 24 December 2026, on the schematic: every analog block as kit
 transistors, resistors and capacitors with estimated wire loads, and no layout
 extracted yet. The control runs in co-simulation, except in the two current
 rows, where it is the synthesized stdcell netlist on the kit's transistors.
@@ -44,9 +44,9 @@ rows, where it is the synthesized stdcell netlist on the kit's transistors.
 | sub_ladder_load | at most 0.1 C | 0.070 C | fast | met |
 | segment_codes, codes 56 to 63 from their centres | 0 LSB | 0 LSB | tt | met |
 | kickback, on vhold, S4 and r1..r3 at each strobe | at most 0.5 mV | 0.857 mV | fast | missed, pending |
-| hold_tau | at most 16 ns | 13.2 ns | slow | met |
-| hold_pedestal | at most 0.5 mV | 0.034 mV | fast | met |
-| hold_droop | at most 0.2 mV | 0.133 mV | fast | met |
+| hold_tau | at most 16 ns | 12.2 ns | slow | met |
+| hold_pedestal | at most 0.5 mV | 0.087 mV | slow | met |
+| hold_droop | at most 0.2 mV | 0.165 mV | fast | met |
 
 The model, the control's Icarus bench and its OpenROAD flow are not built yet,
 so model_agreement, logic_bench, logic_reset and the three flow rows are on

@@ -88,9 +88,10 @@ on the pending list with its figure.
 - **Pedestal of 0.52 mV at tt and 0.74 mV at fast at 0.07 V**, with half-size
   dummies. Behind the bridge's 4.6 kOhm the switch input is a weak node, so
   more than half of the channel charge lands on vhold. A 0.3 pF cap_cmim at the
-  switch input brought the pedestal under 0.1 mV at every corner (0.087 mV at
-  slow, 0.026 mV at fast with 0.75 mV without it) at a cost of about 1.4 ns of
-  tau.
+  switch input brought the pedestal under 0.1 mV at every corner at a cost of
+  about 1.4 ns of tau (sample_hold bench, schematic, the comparator bank as
+  load: 0.087 mV at slow; at fast 0.026 mV, against 0.75 mV in a scratch run
+  without the capacitor).
 - **The sample_hold bench first loaded vhold with five ideal 150 fF
   capacitors** in place of the comparators. That load could not leak, so the
   bench could not show what the comparators' switches add to droop. The bench
@@ -141,15 +142,15 @@ on the pending list with its figure.
   fired.
 
 ## CI time
-A whole `.ci/run` in a clean clone with an empty HOME on 8 cores took 1792 s
-in the run of 24 December 2026 at 06:33 UTC, just inside the aim of 30
-minutes; two earlier whole runs on the same day took 2122 s and 2157 s, so the
-margin is not dependable. In the 1792 s run the spec check took 1732 s. The
-times of single runs below come from the creation and last write of each run's
-log in that run. The longest single run is the current bench at tt (1091 s;
-1313 s in the 2122 s run), gate-level control over two conversions, and it
-starts only after the conversion, latency, wake and offset runs, in the order
-of the locked rows, so it sets the tail. The pd bench at fast took 495 s, the
-latency bench at slow 147 s, a wake run 112 to 124 s and a conversion run 55 to
-79 s. Removing the 0.25 ns step limit from the two gate-level benches did not
-make them faster.
+A whole `.ci/run` in a clean clone with an empty HOME on 8 cores took 1475 s
+in the run of 24 December 2026 at 07:20 UTC, inside the aim of 30 minutes.
+Three earlier whole runs on the same day took 1792 s, 2122 s and 2157 s, so the
+time varies by a third between runs of much the same work on this machine. In
+the 1475 s run the spec check took 1422 s. The times of single runs below come
+from the creation and last write of each run's log in that run. The longest
+single run is the current bench at tt (891 s; 1091 s and 1313 s in two earlier
+runs), gate-level control over two conversions, and it starts only after the
+conversion, latency, wake and offset runs, in the order of the locked rows, so
+it sets the tail. The pd bench at fast took 396 s, the latency bench at slow
+112 s, a wake run 87 to 103 s and a conversion run 46 to 66 s. Removing the
+0.25 ns step limit from the two gate-level benches did not make them faster.
