@@ -5,7 +5,8 @@ VARLIN kickback on the hold node and the references at each strobe
 
 * THERMISTOR
 * 75 C puts the fine references on the top segment, where the LSB is smallest.
-vtemperature temperature 0 75
+.param tsense = 75
+vtemperature temperature 0 {tsense}
 vpowerdown pd_source 0 0
 
 * MACRO
@@ -18,7 +19,7 @@ xcontrol clk rst_n pd c1 c5 f1 f2 f3 sample ladder_en strobe_c1 strobe_c5 strobe
 + code0 code1 code2 code3 code4 code5 valid vdd 0 varlin_control_cosim
 
 .tran 0.05n 1300n 0 0.25n
-.save v(strobe_c1) v(strobe_c5) v(strobe_f) v(vdd)
+.save v(strobe_c1) v(strobe_c5) v(strobe_f) v(sample) v(vdd)
 + v(xcore.vhold) v(xcore.s4) v(xcore.r1) v(xcore.r2) v(xcore.r3)
 
 * Each window runs from the strobe's rise to just before its fall, since the
@@ -64,11 +65,27 @@ foreach window c1 coarse c5 fine
   end
 end
 
+* HOLD RESIDUAL
+* vhold 1 ns after the hold edge, once the sample-and-hold's own step has passed,
+* against vhold just before the fine strobe, with every strobe and switch in between.
+let hold_edge = -1
+meas tran hold_edge when v(sample)=$&half fall=1
+let after_hold = hold_edge + 1n
+let before_fine = fine_on - 0.5n
+meas tran vhold_held find v(xcore.vhold) at=$&after_hold
+meas tran vhold_fine find v(xcore.vhold) at=$&before_fine
+let residual_mv = 1000*abs(vhold_fine - vhold_held)
+
 let found = (c1_on gt 0) and (c1_off gt c1_on) and (coarse_on gt 0) and (coarse_off gt coarse_on)
 let found = found and (c5_on gt 0) and (c5_off gt c5_on) and (fine_on gt 0) and (fine_off gt fine_on)
 let peak_mv = 1000*worst
 if found
   echo "peak_mv = $&peak_mv"
+  if (hold_edge gt 0) and (hold_edge lt c1_on)
+    echo "residual_mv = $&residual_mv"
+  else
+    echo "no hold edge before C1: no residual"
+  end
 else
   echo "a strobe is missing: no figure"
 end
