@@ -14,7 +14,7 @@ vpowerdown pd_source 0 pwl(0 0 1500n 0 1500.2n {vdd} 2010n {vdd} 2010.2n 0)
 * MACRO
 xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varlin_cosim
 
-.tran 0.1n 4150n 0 0.25n
+.tran 0.1n 4150n 0 1n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(pd)
 
 .control
