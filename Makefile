@@ -4,15 +4,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TSENSE ?= 25
 
-.PHONY: all build sim sample-hold test pytest signoff pending clean
+.PHONY: all build sim sample-hold crossings test pytest signoff pending clean
 
 all: build
 
 include scripts/ladder.mk
 include rtl/rtl.mk
+include layout/layout.mk
 
 # BUILD
-build: ladders-check control
+build: ladders-check control layout
 
 # ONE CONVERSION AT TYPICAL
 sim: build
@@ -21,6 +22,19 @@ sim: build
 # SAMPLE-AND-HOLD AT TYPICAL
 sample-hold:
 	$(SIGNOFF) sim signoff/varlin.toml sample_hold --corner tt
+
+# CROSSINGS
+# The shortest bench of each block, the conversion at 0, 40 and 80 C and the latency, once at
+# each crossing of the specification's ranges beyond the three corners that CI runs. Not in CI.
+CROSSINGS := fast_hot_low,slow_hot_high,fast_passives_slow,slow_passives_fast
+CROSSING_JOBS ?= 4
+
+crossings: build
+	for bench in loading sample_hold decision latency; do \
+	  $(SIGNOFF) sim scripts/crossings.toml $$bench --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings/$$bench || exit 1; \
+	done
+	$(SIGNOFF) sim scripts/crossings.toml offset --corner $(CROSSINGS) --samples 0 --at vcm=0.07,0.4 -j $(CROSSING_JOBS) --out build/crossings/offset
+	$(SIGNOFF) sim scripts/crossings.toml conversion --corner $(CROSSINGS) --at tsense=0,40,80 -j $(CROSSING_JOBS) --out build/crossings/conversion
 
 # TESTS
 pytest: build
@@ -40,7 +54,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: build test-control pytest signoff
+test: build test-control layout-rules pytest signoff
 
 clean:
 	rm -rf build

@@ -4,11 +4,12 @@ Design review findings
 The plan was reviewed before any design work, by reading and hand arithmetic
 from the kit's model cards and Liberty. A second review of the plan added the
 cases S1 and S2. Two later changes to the architecture, each made after a
-simulation showed its failing case, are listed as A1 and A2. They have not had
-an independent review yet. Each finding has a failing case, a
-severity, the fix that went into the design and the test or run that
-exercises its failing case. The findings cite "VARLIN plan review" and the second review by
-number.
+simulation showed its failing case, are listed as A1 and A2. A review of the
+built design, from its schematics, benches and run logs, added L1 to L9. L1,
+L2, L4 and L9 concern the control's flow and power gating, which are not built
+yet. Each finding has a failing case, a severity, the fix that went into the
+design and the test or run that exercises its failing case. The findings cite
+"VARLIN plan review" and its two later parts by number.
 
 .. list-table::
    :header-rows: 1

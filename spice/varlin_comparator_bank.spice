@@ -13,16 +13,4 @@ xf1 vhold r1 strobe_f f1 vdd vss varlin_comparator
 xf2 vhold r2 strobe_f f2 vdd vss varlin_comparator
 xf3 vhold r3 strobe_f f3 vdd vss varlin_comparator
 
-* ROUTING
-* Estimates of the wires inside the bank, from its pins to the comparator inputs,
-* at about 0.1 fF/um of Metal2. The wires from the other blocks to these pins are
-* estimated in varlin_core. The extracted bank replaces both.
-cwire_vhold vhold vss 25f                                                $ estimate, 250 um of Metal2 past five inputs
-cwire_t4 t4 vss 10f                                                      $ estimate, 100 um of Metal2 to C1
-cwire_s4 s4 vss 10f                                                      $ estimate, 100 um of Metal2 to C5
-cwire_r1 r1 vss 10f                                                      $ estimate, 100 um of Metal2 to F1
-cwire_r2 r2 vss 10f                                                      $ estimate, 100 um of Metal2 to F2
-cwire_r3 r3 vss 10f                                                      $ estimate, 100 um of Metal2 to F3
-cwire_strobe_f strobe_f vss 15f                                          $ estimate, 150 um to three comparators
-
 .ends varlin_comparator_bank

@@ -235,3 +235,51 @@ def test_run_without_a_report_path_fails(tmp_path):
     done, _ = run_rules(tmp_path, tmp_path / "one.gds", report=False)
     assert done.returncode != 0
     assert "report" in done.stdout + done.stderr
+
+
+# MARKER COUNT
+COUNT = ROOT / "layout" / "rules" / "count_markers.py"
+
+
+def count_markers(path):
+    return subprocess.run(["python3", str(COUNT), str(path)], capture_output=True, text=True, timeout=60)
+
+
+def test_count_of_a_clean_report_passes(tmp_path):
+    write_layout(tmp_path / "clean.gds", LEGAL)
+    _, report = run_rules(tmp_path, tmp_path / "clean.gds")
+    done = count_markers(report)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.strip().endswith(": 0 markers")
+
+
+def test_count_of_a_marked_report_fails_with_every_marker(tmp_path):
+    write_layout(tmp_path / "cases.gds", LEGAL | BROKEN)
+    _, report = run_rules(tmp_path, tmp_path / "cases.gds")
+    expected = len(read_report(report)[2])
+    assert expected > 1
+    done = count_markers(report)
+    assert done.returncode == 1
+    assert done.stdout.strip().endswith(f": {expected} markers")
+
+
+def test_count_of_a_missing_report_fails(tmp_path):
+    assert count_markers(tmp_path / "absent.lyrdb").returncode == 2
+
+
+def test_count_of_a_garbled_report_fails(tmp_path):
+    report = tmp_path / "garbled.lyrdb"
+    report.write_text("<report-database><items><item>")
+    assert count_markers(report).returncode == 2
+
+
+def test_count_of_other_xml_fails(tmp_path):
+    report = tmp_path / "other.lyrdb"
+    report.write_text("<layout><items/></layout>")
+    assert count_markers(report).returncode == 2
+
+
+def test_count_of_a_report_without_items_fails(tmp_path):
+    report = tmp_path / "no_items.lyrdb"
+    report.write_text("<report-database><categories/></report-database>")
+    assert count_markers(report).returncode == 2

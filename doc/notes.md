@@ -134,6 +134,11 @@ on the pending list with its figure.
 - **Transient stopped with 'timestep too small' under gear** in the second
   conversion at tt, at a clock edge, trouble on the supply branch. A maximum
   step of 0.25 ns on every co-simulated and gate-level transient cleared it.
+  The conversion, latency and wake transients later ran clean with a 1 ns
+  maximum step at tt, slow and fast (0 and 80 C for the conversion), with the
+  same codes and a latency of 875 ns at slow, in 7271 time points against
+  13996 at tt and 80 C. The kickback, pd and current benches keep 0.25 ns,
+  because their figures are peaks and averages over edges.
 - **Operating points of the co-simulated benches converge only through
   ngspice's transient fallback** (signoff notes it for conversion, latency,
   wake and kickback). The comparators' NOR latches may start mid-rail, which
