@@ -19,7 +19,7 @@ SIZES = {
     "dummy_p": (0.15, 0.13), "dummy_n": (0.15, 0.13),
     "hold_p": (8.2, 8.2), "hold_n": (8.2, 8.2),
     "tail": (2, 0.75),
-    "input_p": (20, 0.4), "input_n": (20, 0.4),
+    "input_p": (36, 0.5), "input_n": (36, 0.5),
     "cross_pp": (12, 0.25), "cross_pn": (12, 0.25),
     "cross_np": (2.5, 1), "cross_nn": (2.5, 1),
     "reset_tail": (0.5, 0.13), "reset_dp": (0.5, 0.13), "reset_dn": (0.5, 0.13),
@@ -31,8 +31,10 @@ SIZES = {
     "out_n": (0.3, 0.13), "out_p": (0.6, 0.3),
 }
 
-# Fingers of each device as drawn. The pairs take units of two fingers in the order A B B A, so
-# each count is a multiple of four. tail and reset_tail are drawn as two mirrored halves.
+# Fingers of each device as drawn. The input and cross pairs take units of two fingers in the order
+# A B B A, so each count is a multiple of four. The latch NMOS is drawn as two devices of units A B,
+# the right one a mirror of the left with the nets exchanged. tail and reset_tail are drawn as two
+# mirrored halves.
 FINGERS = {"input": 4, "cross_p": 4, "cross_n": 4}
 
 # RULES
@@ -167,16 +169,38 @@ def vertical(name, x, y1, y2):
     rect(name, x - WIRE / 2, low - grow, x + WIRE / 2, high + grow)
 
 
+# Where both nets of a mirrored pair have a track in one channel, every stub and riser of either
+# net runs on to the farther of the two tracks. Each then crosses the same tracks for the same
+# length, whichever of the two lies nearer its pins. The decision nodes are the exception,
+# because each crossing adds to the capacitance between them, which slows regeneration. Their
+# nearer track alternates between the two latch channels instead, and only the reset stubs run on.
+# The tail stubs under the input pair run on to the drain tracks as well, so that every drain
+# stub has a tail stub beside it over its whole length.
+PARTNERS = {"drain_p": "drain_n", "decide_p": "decide_n", "inp_s": "inn_s", "inp_f": "inn_f"}
+PARTNERS.update({second: first for first, second in PARTNERS.items()})
+THROUGH = {("d_lo", "tail"): ["drain_p", "drain_n"]}
+reset_pins = []
+
+
+def far_end(name, net, y, level):
+    if net.startswith("decide") and (name, net, y) not in reset_pins:
+        return level
+    ends = [level] + [tracks[(name, other)] for other in [PARTNERS.get(net)] + THROUGH.get((name, net), [])
+                      if (name, other) in tracks]
+    return max(ends) if level > y else min(ends)
+
+
 def route():
     reach = {key: [] for key in tracks}
     for name, net, x, y in pins:
         level = tracks[(name, net)]
-        vertical("m2", x, y, level)
+        vertical("m2", x, y, far_end(name, net, y, level))
         square("via2", x, level, CUT)
         reach[(name, net)].append(x)
     for net, x, names, ends in risers:
         levels = [tracks[(name, net)] for name in names]
-        vertical("m4", x, min(levels + ends), max(levels + ends))
+        partners = [tracks.get((name, PARTNERS.get(net)), level) for name, level in zip(names, levels)]
+        vertical("m4", x, min(levels + partners + ends), max(levels + partners + ends))
         for name, level in zip(names, levels):
             square("via3", x, level, CUT)
             reach[(name, net)].append(x)
@@ -462,6 +486,9 @@ SWITCHES = {"nmos": ((("switch_p",), "inp_f", ("track",), "inp_s"), (("switch_n"
 # In the latch channels an empty track stands between each net and its shields, because shields
 # at minimum space made the drain and decision wiring slower than the 10 ns decision allows.
 SW_TRACKS = ["vss", "inp_s", "vss", "inn_s", "vss", "inp_f inn_f", "vss"]
+# Trim of the sampled nodes. The input pair's outer A units give inp_s longer gate wiring than the
+# centre B units give inn_s, so the inn_s track runs on past both ends of the pair by TRIM.
+TRIM = float(globals().get("trim", 0.4))
 LOGIC_SHIELDED = ["track", "vss", "cancel", "vss", "decide_n decide_p", "vss", "held", "", "held_b", ""]
 
 # Metal4 risers of the core, in steps of 0.84 um from the centre line
@@ -544,7 +571,8 @@ def comparator():
     assert FINGERS["cross_p"] % 4 == 0, "each cross PMOS is split into two halves of an even finger count"
     half_info = mos("pmos", cross_w / 2, cross_l, FINGERS["cross_p"] // 2)
     latch_w, latch_l = SIZES["cross_np"]
-    latch_info = mos("nmos", 2 * latch_w, latch_l, 2 * FINGERS["cross_n"])
+    cross_dummy = mos("pmos", cross_w / FINGERS["cross_p"], cross_l)
+    latch_info = mos("nmos", latch_w, latch_l, FINGERS["cross_n"])
     reset_info = mos("nmos", *SIZES["reset_dp"])
     split_info = mos("nmos", SIZES["reset_tail"][0] / 2, SIZES["reset_tail"][1])
     res_w, res_l = SIZES["filter_p1"]
@@ -559,8 +587,10 @@ def comparator():
     pair_width = sum(info.right - info.left + 0.8 for info in pair_infos) - 0.8
     pair_half = (pair_width + (len(pair_infos) - 1) * (dummy_info.right - dummy_info.left)) / 2
     pair_offsets, pair_end = outward([dummy_info, tail_info], pair_half)
-    cross_offsets, cross_half = outward([half_info, half_info], -0.2)
-    latch_half = (latch_info.right - latch_info.left) / 2
+    centre_half = (cross_dummy.right - cross_dummy.left) / 2
+    cross_offsets, _ = outward([half_info, cross_dummy, half_info, cross_dummy], centre_half)
+    latch_offset = 0.2 - latch_info.left
+    latch_half = latch_offset + latch_info.right
     reset_offsets, reset_end = outward([reset_info, reset_info, split_info], latch_half)
     logic_ends = [grid(1, -slots(LOGIC_N[0], "nmos")), grid(1, slots(LOGIC_N[1], "nmos")),
                   grid(0, -slots(LOGIC_P[0], "pmos")), grid(0, slots(LOGIC_P[1], "pmos"))]
@@ -607,7 +637,8 @@ def comparator():
             square(via, x, y, CUT)
             rect(metal, x - WIRE / 2, y - MIN_WIRE / 2, x + WIRE / 2, y + MIN_WIRE / 2)
         riser(net, x, ["logic"], [y])
-    spans[("sw", "inn_s")] = spans[("sw", "inp_s")] = (grid(1, first), -grid(1, first))
+    spans[("sw", "inp_s")] = (grid(1, first), -grid(1, first))
+    spans[("sw", "inn_s")] = (grid(1, first) - TRIM, -grid(1, first) + TRIM)
     well_low = p_edge - 0.31
 
     # INPUT PAIR
@@ -649,19 +680,40 @@ def comparator():
     top = channel("d_hi", top + PITCH, ["", "drain_p", "", "vss", "", "drain_n", "", "vss"])
     cross_y = top + 0.45
     count = FINGERS["cross_p"]
-    # Equal units in the order A B B A give both drains the same source diffusion.
-    cross = []
+    # Equal units in the order A B B A give both drains the same source diffusion. Dummies on vdd
+    # stand at both ends and between the units, so that every source column has the same neighbours.
+    # Without them the outer units' sources faced open field and drain_p took 0.5 fF more to the well.
+    cross, dummies = [], [centred(cross_dummy, cross_y)]
+    guarded = list(dummies[0].cols)
     for side in (-1, 1):
-        for offset, nets in zip(cross_offsets, (("drain_n", "decide_p", "decide_n"),
-                                                ("drain_p", "decide_n", "decide_p"))):
+        for offset, nets in zip(cross_offsets[::2], (("drain_n", "decide_p", "decide_n"),
+                                                     ("drain_p", "decide_n", "decide_p"))):
             cross.append((mirrored(half_info, offset, side, cross_y), *nets, [0 if side < 0 else count // 2]))
-    implant([dev for dev, *_ in cross])
+        dummies += [mirrored(cross_dummy, offset, side, cross_y) for offset in cross_offsets[1::2]]
+        guarded.append(dummies[-1].cols[-1 if side < 0 else 0])
+    implant([dev for dev, *_ in cross] + dummies)
+    strap = cross_y - LEVEL
+    # The centre and end dummies also carry a Metal2 stub on vdd beside the outermost source stub of
+    # each unit, as far down as the source stubs. Otherwise the drain_p stubs at the ends faced open
+    # field where the drain_n stubs at the centre faced each other.
+    shadow, middle = tracks[("d_hi", "drain_p")], (cross_y + dummies[0].top) / 2
+    for dummy in dummies:
+        columns(dummy, ["vdd", "vdd"], {"vdd": strap}, None)
+        gate_bars(dummy, ["vdd"], -1, {0: [0]}, {"vdd": strap}, None)
+    for x in guarded:
+        square("m1", x, middle, 0.3)
+        square("via1", x, middle, CUT)
+        vertical("m2", x, middle, shadow)
+    rect("m1", -half, strap - 0.15, half, strap + 0.15)
+    for side in (-1, 1):
+        stack(side * half, strap, 1, 4)
     for dev, source, drain, gate, ends in cross:
         nets = [drain if col % 2 else source for col in range(len(dev.cols))]
         columns(dev, nets, rails, lambda net: "d_hi" if net.startswith("drain") else "x_lo")
         gate_bars(dev, [gate] * len(dev.gates), 1, {0: ends}, rails, "x_lo")
-    spans[("d_hi", "drain_n")] = spans[("d_hi", "drain_p")] = (-cross_half, cross_half)
-    spans[("x_lo", "decide_n")] = spans[("x_lo", "decide_p")] = (-cross_half, cross_half)
+    reach = cross_offsets[2] + half_info.right
+    spans[("d_hi", "drain_n")] = spans[("d_hi", "drain_p")] = (-reach, reach)
+    spans[("x_lo", "decide_n")] = spans[("x_lo", "decide_p")] = (-reach, reach)
     well_high = cross[0][0].top + 0.31
     rect("nwell", -half, well_low, half, well_high)
     well_tap = variant("ntap1", w="1u", l="1u")
@@ -677,9 +729,11 @@ def comparator():
     top = channel("x_hi", top + PITCH,
                   ["", "decide_n", "", "vss", "", "decide_p", "", "vss", "", "drain_p drain_n", "tail"])
     latch_y = max(top + 0.8, well_high + 0.31)
-    latch = centred(latch_info, latch_y)
+    latch = mirrored(latch_info, latch_offset, -1, latch_y)
+    latch_right = mirrored(latch_info, latch_offset, 1, latch_y)
+    assert FINGERS["cross_n"] % 4 == 0, "each latch device holds units A and B"
     cols, gates = [], []
-    for unit in units(FINGERS["cross_n"]):
+    for unit in "AB" * (FINGERS["cross_n"] // 4):
         cols += ["vss", "decide_n" if unit == "A" else "decide_p"]
         gates += ["decide_p" if unit == "A" else "decide_n"] * 2
     resets = []
@@ -689,8 +743,11 @@ def comparator():
             resets.append((mirrored(info, offset, side, latch_y), side, net))
     vss_rail = max(dev.top for dev, _, _ in resets + [(latch, 0, 0)]) + 0.4
     rails = {"vss": vss_rail + 0.1}
-    columns(latch, cols + ["vss"], rails, lambda net: "x_hi")
-    gate_bars(latch, gates, -1, contacts(gates, lambda col: col % 2 == 0), rails, "x_hi")
+    # The right device takes the same columns, so each decision node has one gate contact at a
+    # device end and one beside the centre line, mirrored on the other side.
+    for dev in (latch, latch_right):
+        columns(dev, cols + ["vss"], rails, lambda net: "x_hi")
+        gate_bars(dev, gates, -1, contacts(gates, lambda col: col % 2 == 0), rails, "x_hi")
     # A fire_b edge coupled unequally into the decision nodes shifts the offset by about 16 mV/fF
     # at 0.07 V, so fire_b reaches the resets on a Metal1 bar below them and keeps out of x_hi.
     bar_y = latch.bottom - LEVEL
@@ -698,6 +755,7 @@ def comparator():
     while any(abs(fire_x - abs(x)) < 2 * PITCH for _, _, x, _ in drops):
         fire_x += 2 * PITCH
     for dev, side, net in resets:
+        reset_pins.append(("x_hi", net, snap((dev.bottom + dev.top) / 2)))
         columns(dev, [net, "vss"][::-side], rails, lambda net: "x_hi")
         gate_bars(dev, ["fire_b"], -1, {0: [1 if side < 0 else 0]}, dict(rails, fire_b=bar_y), None)
     for side in (-1, 1):

@@ -55,25 +55,33 @@ xfilter_cn2 inn_f vss cap_cmim w=2.8u l=2.8u                                   $
 * NMOS alone, because the inputs stay below 0.45 V where a PMOS switch has no gate drive.
 * The PMOS dummies stay off at these inputs, so cancel couples only their overlap, which
 * matches the switch overlap that track feeds through after the switch has opened.
-xswitch_p inp_f track inp_s vss sg13_lv_nmos w=0.2u l=0.13u ng=1               $ small channel charge, settles in the track time
-xswitch_n inn_f track inn_s vss sg13_lv_nmos w=0.2u l=0.13u ng=1               $ identical to switch_p
-xdummy_p inp_f cancel inp_f vdd sg13_lv_pmos w=0.15u l=0.13u ng=1              $ minimum width, near the switch feedthrough
-xdummy_n inn_f cancel inn_f vdd sg13_lv_pmos w=0.15u l=0.13u ng=1              $ identical to dummy_p
+* The switches and dummies carry their drawn junctions. The PCell widens a diffusion narrower
+* than 0.3 um to fit its contact, which doubles the area of the kit's default and its leakage.
+xswitch_p inp_f track inp_s vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u $ small channel charge, settles in the track time
+xswitch_n inn_f track inn_s vss sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.104p ad=0.104p ps=1.34u pd=1.34u $ identical to switch_p
+xdummy_p inp_f cancel inp_f vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u $ minimum width, near the switch feedthrough
+xdummy_n inn_f cancel inn_f vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u $ identical to dummy_p
 xhold_p inp_s vss cap_cmim w=8.2u l=8.2u                                       $ 100 fF, holds down the gate bootstrap
 xhold_n inn_s vss cap_cmim w=8.2u l=8.2u                                       $ identical to hold_p
 
 * STRONGARM
-* The tail is weak, so it sets the pair current and the pair integrates with more gain over
-* the cross pairs. Tail, drains and outputs all reset to ground, so the sampled gates return
-* to their sampled voltage before the switches close.
-xtail tail fire_b vdd vdd sg13_lv_pmos w=2u l=1u ng=1                          $ gain at 0.07 V against speed at 0.4 V
-xinput_p drain_p inp_s tail vdd sg13_lv_pmos w=16u l=0.5u ng=1                 $ 8 um2, 1.1 mV pair sigma by the kit mismatch card
-xinput_n drain_n inn_s tail vdd sg13_lv_pmos w=16u l=0.5u ng=1                 $ identical to input_p
-xcross_pp decide_n decide_p drain_p vdd sg13_lv_pmos w=6u l=0.5u ng=1          $ largest offset share, area limited by speed
-xcross_pn decide_p decide_n drain_n vdd sg13_lv_pmos w=6u l=0.5u ng=1          $ identical to cross_pp
-xcross_np decide_n decide_p vss vss sg13_lv_nmos w=3u l=1u ng=1                $ regeneration, area for matching
-xcross_nn decide_p decide_n vss vss sg13_lv_nmos w=3u l=1u ng=1                $ identical to cross_np
-xreset_tail tail fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1               $ clears the tail within the reset delay
+* The tail is a resistor in triode, so the pair current at 0.07 V and fast is several times that
+* at 0.40 V and slow. At 0.07 V the drains then reach the tail before the cross pairs regenerate,
+* the pair leaves saturation, and the cross pairs' mismatch comes through at most of its own size.
+* A wider and longer pair integrates more before that point. At 0.40 V and slow the pair runs in
+* weak inversion, and its sampled gates ride up with the tail through the overlap capacitance.
+* ng is the drawn finger count. The kit's model scales the current with the finger width, and a
+* single PMOS finger wider than about 12 um carries a third of the current per um.
+* Tail, drains and outputs all reset to ground, so the sampled gates return to their sampled
+* voltage before the switches close.
+xtail tail fire_b vdd vdd sg13_lv_pmos w=2u l=0.75u ng=2                       $ pair current at 0.07 V and fast against speed at 0.4 V and slow
+xinput_p drain_p inp_s tail vdd sg13_lv_pmos w=36u l=0.5u ng=4                 $ 18 um2 for 0.7 mV pair sigma, integration gain at 0.07 V against speed at 0.4 V
+xinput_n drain_n inn_s tail vdd sg13_lv_pmos w=36u l=0.5u ng=4                 $ identical to input_p
+xcross_pp decide_n decide_p drain_p vdd sg13_lv_pmos w=12u l=0.25u ng=4        $ largest share after the pair, short for faster regeneration
+xcross_pn decide_p decide_n drain_n vdd sg13_lv_pmos w=12u l=0.25u ng=4        $ identical to cross_pp
+xcross_np decide_n decide_p vss vss sg13_lv_nmos w=2.5u l=1u ng=4              $ weak, so it turns on late at fast; less load on the decision node
+xcross_nn decide_p decide_n vss vss sg13_lv_nmos w=2.5u l=1u ng=4              $ identical to cross_np
+xreset_tail tail fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=2               $ clears the tail within the reset delay
 xreset_dp drain_p fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1              $ clears the drain within the reset delay
 xreset_dn drain_n fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1              $ identical to reset_dp
 xreset_op decide_p fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             $ clears the output within the reset delay
@@ -82,11 +90,13 @@ xreset_on decide_n fire_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             $
 * NOR OUTPUT LATCH
 * decide_p rises when inp is above inn, and both sides reset low, where the latch holds. Each
 * decision node drives one matched inverter, because a NOR input loads its node differently in
-* each latch state and the previous decision would then show as hysteresis.
-xsense_p_n set_b decide_p vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1             $ light load on the decision node
-xsense_p_p set_b decide_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1             $ light load on the decision node
-xsense_n_n clear_b decide_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1           $ identical to sense_p_n
-xsense_n_p clear_b decide_n vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1           $ identical to sense_p_p
+* each latch state and the previous decision would then show as hysteresis. At 0.40 V and slow
+* the winning node climbs slowly past 0.5 V, so the sense inverters trip low. Both nodes rise
+* together to about 0.4 V before they split, and the threshold must stay above that.
+xsense_p_n set_b decide_p vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1             $ low threshold for speed at slow, wider leaks in power-down
+xsense_p_p set_b decide_p vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1             $ weak, lowers the threshold
+xsense_n_n clear_b decide_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1           $ identical to sense_p_n
+xsense_n_p clear_b decide_n vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1           $ identical to sense_p_p
 xset_n set set_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1                      $ one gate load
 xset_p set set_b vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1                       $ off in power-down, long
 xclear_n clear clear_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1                $ one gate load
