@@ -74,7 +74,7 @@ xhold_n inn_s vss cap_cmim w=8.2u l=8.2u                                       $
 * single PMOS finger wider than about 12 um carries a third of the current per um.
 * Tail, drains and outputs all reset to ground, so the sampled gates return to their sampled
 * voltage before the switches close.
-xtail tail fire_b vdd vdd sg13_lv_pmos w=2u l=0.75u ng=2                       $ pair current at 0.07 V and fast against speed at 0.4 V and slow
+xtail tail fire_b vdd vdd sg13_lv_pmos w=6u l=0.75u ng=2                       $ speed of the drawn bank at slow, against offset at 0.07 V and fast
 xinput_p drain_p inp_s tail vdd sg13_lv_pmos w=36u l=0.5u ng=4                 $ 18 um2 for 0.7 mV pair sigma, integration gain at 0.07 V against speed at 0.4 V
 xinput_n drain_n inn_s tail vdd sg13_lv_pmos w=36u l=0.5u ng=4                 $ identical to input_p
 xcross_pp decide_n decide_p drain_p vdd sg13_lv_pmos w=12u l=0.25u ng=4        $ largest share after the pair, short for faster regeneration

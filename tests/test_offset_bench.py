@@ -28,6 +28,9 @@ def run_offset(root, out, *settings, cores=1):
 def project_copy(folder):
     for part in ("signoff", "spice", "benches"):
         shutil.copytree(ROOT / part, folder / part)
+    gds = Path("build") / "layout" / "varlin_comparator_bank.gds"
+    (folder / gds.parent).mkdir(parents=True)
+    shutil.copy(ROOT / gds, folder / gds)
     return folder
 
 

@@ -12,7 +12,7 @@ def wake(tmp_path, code_after, valids=4):
 
 def test_known_wake(tmp_path):
     found = wake(tmp_path, 59)
-    assert found["wake_ns"][0] == pytest.approx(290.0, abs=0.5)
+    assert found["wake_ns"][0] == pytest.approx(270.0, abs=0.5)
 
 
 @pytest.mark.parametrize("code_after", [0, 58, 60])

@@ -52,6 +52,74 @@ are from the schematic unless a note says otherwise.
 - **Bank leakage of 191 nA at fast.** The off PMOS devices are now 0.3 um long
   (76 nA). NMOS stacks made the operating point fail at slow, where ngspice fell
   back to a transient operating point that ignores .ic.
+- **Offset sigma of 3.97 mV at fast and 0.07 V** against 3.0 mV (30 samples,
+  schematic), with 2.87 mV at tt. The tail is a PMOS in triode, so at 0.07 V
+  and fast the pair current is several times that at 0.40 V and slow. The
+  drains then reach the tail before the cross pairs regenerate, the pair
+  leaves saturation, and the cross pairs' mismatch comes through almost one to
+  one. Planted gate shifts on the cross PMOS came through at 0.75 of their size
+  at fast and 0.07 V, against 0.19 at 0.40 V. The kit's fixed 2 nm length
+  mismatch of the pair and the cross PMOS added about 1 mV more. The fix is a
+  wider and longer pair (36/0.5 um in four fingers), a shorter tail
+  (2/0.75 um) and shorter cross PMOS (12/0.25 um), which integrate more gain
+  before the pair leaves saturation.
+- **A single PMOS finger wider than about 12 um carries a third of the current
+  per um** in the kit's model (20 um: 0.094 against 0.27 uA/um at slow), which
+  made the schematic's one-finger pair look slow. Every multi-finger device now
+  gives ng as drawn, and the schematic's decision time at slow fell from 10.08
+  to 8.74 ns with the larger pair.
+- **Drawn junctions of the narrow switches.** The kit's PCell draws a 0.2 um
+  switch and a 0.15 um dummy with 0.37 x 0.3 um source and drain, about twice
+  what the model assumes for that width. The comparator's sampling switches and
+  dummies now carry the drawn areas and perimeters. Droop at fast did not move
+  with them (0.1606 to 0.1605 mV, sample_hold bench on the schematic bank).
+
+## Comparator bank layout
+The bank is drawn by layout/varlin_comparator_bank.py. Its failures, each
+found in the extracted bank (`signoff extract signoff/varlin_bank.toml`, the
+decision bench at slow and a copy of the offset bench):
+
+- **pSD.b markers in the logic rows.** A 0.15 um PMOS is drawn with a longer
+  Activ than the spacing formula assumed. Spacing now comes from each PCell's
+  own geometry.
+- **-1.7 mV systematic offset from the cross PMOS.** A centre device and two
+  halves gave drain_p 0.9 um2 more diffusion. Each cross device is now two
+  equal units in the order A B B A, with vdd dummies at the ends and between
+  the units, which also removed 0.5 fF more from drain_p to the well.
+- **11.67 ns decision at slow** with grounded shields at minimum space beside
+  the drain and decision tracks, and -6.8 mV of offset without them. The
+  shields stay, one empty track away.
+- **+5.3 mV at 0.07 V from 0.4 fF of fire_b coupling** into one decision node.
+  fire_b now reaches the reset gates through a Metal1 bar below them.
+- **4.5 fF between held and held_b**, on the slow falling-output path, cost
+  0.2 ns. They now have separate tracks with a gap.
+- **decide_p had two latch gate contacts and decide_n one.** The latch NMOS is
+  now two devices, one the mirror of the other with the nets exchanged.
+- **Unequal stub lengths from stacked tracks.** For the drain, sampled and
+  filter nodes every stub and riser now runs on to the farther track of its
+  pair. Doing the same for the decision nodes added 1.8 fF between them and
+  slowed the decision, so their nearer track alternates between the two latch
+  channels instead.
+- **+0.47 to +0.59 mV systematic offset** with the 36 um pair, because the
+  outer A units of the input pair give inp_s 0.35 fF more gate wiring than the
+  centre B units give inn_s. The sampled gates ride up with the tail through
+  the pair's overlap, by a ratio that this capacitance sets. The inn_s track
+  now runs on 0.4 um past each end of the pair, a trim named in the script,
+  which balances the two within 0.01 fF. The worst of the five read 0.28 mV at
+  fast and 0.07 V after it (nominal offset runs on the extracted bank).
+- **12.57 ns decision at slow on the extracted bank** with the 2 um tail,
+  against 8.74 ns on the schematic. The drain and decision nodes carry about
+  17 fF each of wiring and junction. A 6 um tail gives 9.43 ns, and raises the
+  extracted offset sigma at fast and 0.07 V from 1.94 to 2.32 mV (30 samples).
+- **Magic's extraction ran for over 10 minutes** on an intermediate layout with
+  poly and Metal1 over the substrate tap, and was stopped.
+
+The LU.b and wide-metal rules of layout/rules/varlin_rules.drc were meant to
+run as the bank configuration's own deck, but signoff refuses `[decks] own` in
+a configuration of kind analog ('unknown setting decks'), though its help on
+decks describes it. `make layout-rules` runs the script on the bank's GDS in
+`make test` instead and fails on any marker, and the pending list holds the
+item with a reason that starts with 'tool:'.
 
 ## Kickback
 The kickback row (peak disturbance on vhold, S4 and r1..r3 while a comparator
@@ -121,6 +189,36 @@ on the pending list with its figure.
 - **The code register's inputs came from the gated domain** and would float in
   power-down. Its enable is an isolated `load`, and its data come from the
   isolated selects.
+
+## Corners and crossings
+CI runs tt, slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V,
+95 C, passives bcs). scripts/crossings.toml adds four crossings that the
+specification's ranges allow, and `make crossings` runs the shortest bench of
+each block, the conversion at 0, 40 and 80 C and the latency once at each,
+outside CI. The table comes from that run on 24 December 2026 at 18:40 UTC,
+with the extracted bank (6 um tail) and every other block as schematic.
+
+| Figure | fast_hot_low | slow_hot_high | fast_passives_slow | slow_passives_fast | Limit |
+|---|---|---|---|---|---|
+| transistors, supply, temperature | ff, 1.08 V, 95 C | ss, 1.32 V, 95 C | ff, 1.32 V, 95 C | ss, 1.08 V, -20 C | |
+| passives | bcs | wcs | wcs | bcs | |
+| sub_ladder_load (C) | 0.072 | 0.054 | 0.050 | 0.056 | 0.1 |
+| hold_tau (ns) | 11.29 | 12.10 | 11.98 | 11.47 | 16 |
+| hold_pedestal (mV) | 0.012 | 0.016 | 0.015 | 0.089 | 0.5 |
+| hold_droop (mV) | 0.072 | 0.023 | 0.116 | 0.035 | 0.2 |
+| decision, 1 mV at 0.40 V (ns) | 6.01 | 5.48 | 3.95 | 9.98 | 10 |
+| systematic offset, 0.07 / 0.40 V (mV) | 0.09 / 0.16 | 0.09 / 0.16 | 0.16 / 0.16 | 0.09 / 0.09 | 0.5 |
+| conversion error at 0, 40, 80 C (C) | 0.625 | 0.625 | 0.625 | 0.625 | 2 |
+| latency (ns) | 875.06 | 875.06 | 875.06 | 875.06 | 1000 |
+
+Every block works at every crossing and every figure holds. The decision at
+slow transistors with fast passives is the closest, at 9.98 ns against the
+bank's 10 ns, and slower than the slow corner itself (9.43 ns). Its MIM
+sampling capacitors are at bcs, but the cause was not split out. The command for each row is in the crossings
+target of the Makefile (`signoff sim scripts/crossings.toml BENCH --corner
+fast_hot_low,slow_hot_high,fast_passives_slow,slow_passives_fast`). The
+sub_ladder_load figures come from the schematic alone, because that bench
+holds no comparator.
 
 ## Benches
 - **`vector(n)` starts filled with 0 to n-1**, so a failed measure still printed
