@@ -146,3 +146,91 @@ design and the test or run that exercises its failing case. The findings cite
        under 10 ns at slow.
      - Bench kickback (C1 window), bench latency at slow, and the control's
        self-check of the strobe's half cycle.
+   * - L1
+     - Every sg13g2 stdcell ties the substrate under its VSS rail, and the
+       stock flow draws one power domain, so the sequencer's NMOS footer
+       cannot be built and about 0.73 uA more would flow in power-down at
+       fast.
+     - Serious
+     - Not built yet. The sequencer is to become its own block on a switched
+       rail behind a hand-written PMOS header.
+     - Not built yet: the pd, current and wake benches on the routed
+       netlists of both control blocks.
+   * - L2
+     - The flow's decap fill cells and port buffers would add over 1 uA in
+       power-down at fast, which the pd bench on the yosys netlist never
+       sees.
+     - Serious
+     - Not built yet. The flow is to place fill cells only and leave ports
+       unbuffered or count their buffers.
+     - Not built yet: the pd bench on the routed netlists with their fill.
+   * - L3
+     - A 30-sample sigma spreads by about 13 %, so a schematic at 2.87 mV
+       would miss 3.0 mV on a fresh draw of the extracted bank about one
+       time in three. Unequal wiring on a drain node would move
+       temperature_error, not the sigma.
+     - Serious
+     - The comparator was mended to 2.33 mV or less on the schematic at
+       both common modes and every corner (L7). The drain, decision and
+       sampled nodes are drawn as mirrored pairs, with a named trim on inn_s
+       for the input pair's common-centroid wiring. The worst of the five
+       extracted comparators reads 0.28 mV or less at every corner.
+     - Row offset_sigma on the extracted bank, and row systematic_offset
+       (the worst of the five comparators at nominal, bisected side by side
+       in one bank, at 0.07 and 0.40 V and every corner).
+   * - L4
+     - No bench wakes the power-gated hardware, so a switched rail that is
+       late or a corrupted first select passes every row.
+     - Serious
+     - Not built yet. The wake bench is to run the routed control on the
+       kit's transistors and release pd with clk high.
+     - Not built yet: the wake bench on the routed control at every corner.
+   * - L5
+     - CI summed to 2.0 CPU-hours for the schematic design alone, and the
+       rest of the specification would take it past 120 minutes on a
+       2-core machine.
+     - Serious
+     - The offset bench takes 9 bisection steps instead of 11, alters its
+       sources instead of resetting, and limits its step to 0.5 ns, which
+       halved its time a sample, and it bisects all five comparators in one
+       run. The conversion, latency and wake transients take steps of up to
+       1 ns.
+     - The CPU time that CI prints beside its wall time: 145 CPU-minutes in
+       the clean-clone run of commit 7a5da03, against 3 CPU-hours.
+   * - L6
+     - The kickback windows end before the input switches close again, so a
+       dump onto vhold at reset would not show, and droop is measured with
+       the strobes low.
+     - Moderate
+     - A project row holds the change of vhold from 1 ns after the hold
+       edge to 0.5 ns before the fine strobe, strobes running, to 0.5 mV.
+     - Bench kickback (row hold_residual, every corner, at 0 and 80 C).
+   * - L7
+     - Mismatch was drawn at typical only, and the built schematic read
+       3.97 mV at fast and 0.07 V against 3.0 mV.
+     - Serious
+     - The locked row draws its samples at every corner. At 0.07 V and fast
+       the pair left saturation before the cross pairs regenerated. A wider
+       and longer pair (36/0.5 um) and shorter cross PMOS, with ng as drawn,
+       brought the worst schematic figure to 2.33 mV, with the tail widened
+       to 6 um for the drawn bank's decision time at slow.
+     - Row offset_sigma at tt, slow and fast, at 0.07 and 0.40 V, on the
+       extracted bank (2.32 mV at fast and 0.07 V in the run of commit
+       7a5da03).
+   * - L8
+     - Minimum-width devices on vhold and on the taps are drawn with about
+       twice the diffusion that the model assumes, which doubles their
+       junction leakage, so droop was unproven for layout.
+     - Minor
+     - The comparator's sampling switches and dummies carry their drawn
+       junction areas and perimeters in the schematic, and the extracted
+       bank carries its own. The sample-and-hold has no device under 0.3 um.
+     - Bench sample_hold (row hold_droop) with the extracted bank as load
+       (0.161 mV at slow in the run of commit 7a5da03).
+   * - L9
+     - The pd bench enters power-down at the C5 strobe, not in fine settling
+       as its comment said, and both pd edges fall with clk low.
+     - Minor
+     - Not built yet. The comment is to say where power-down lands, and
+       the wake bench is to release once with clk high.
+     - Not built yet: benches pd and wake on the routed control.

@@ -26,32 +26,43 @@ picks one of four sub-segments. Five comparators do the work of fourteen.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/varlin.toml` in a clean
-clone of commit a0012ac on 24 December 2026, on the schematic: every analog block as kit
-transistors, resistors and capacitors with estimated wire loads, and no layout
-extracted yet. The control runs in co-simulation, except in the two current
-rows, where it is the synthesized stdcell netlist on the kit's transistors.
+Every figure below comes from one `.ci/run` in a clean clone of commit 7a5da03
+on 24 December 2026 at 19:13 UTC. In signoff/varlin.toml the comparator bank
+is extracted from its drawn layout (capacitance only) and every other analog
+block is its schematic: kit transistors, resistors and capacitors with
+estimated wire loads between the blocks. The control runs in co-simulation,
+except in the two current rows, where it is the synthesized stdcell netlist on
+the kit's transistors. The last column says which rows saw the extracted bank.
 
-| Row | Limit | Result | Worst at | Status |
-|---|---|---|---|---|
-| convert_typical, 17 temperatures at typical | at most 2 C | 0.625 C | every temperature | met |
-| temperature_error, 17 temperatures, every corner | at most 2 C | 0.625 C | every run | met |
-| latency, end of sample to code | at most 1000 ns | 875 ns | slow | met |
-| wake, pd release to the first valid code | at most 2000 ns | 1147 ns | every corner | met |
-| offset_sigma, 30 samples at vcm 0.07 and 0.40 V | at most 3 mV | 2.87 mV | tt, 0.07 V | met |
-| pd_current, clock running | at most 1 uA | 0.956 uA | fast | met |
-| supply_current, 1 MS/s | at most 50 uA | 32.7 uA | tt | met |
-| sub_ladder_load | at most 0.1 C | 0.070 C | fast | met |
-| segment_codes, codes 56 to 63 from their centres | 0 LSB | 0 LSB | tt | met |
-| kickback, on vhold, S4 and r1..r3 at each strobe | at most 0.5 mV | 0.857 mV | fast | missed, pending |
-| hold_tau | at most 16 ns | 12.2 ns | slow | met |
-| hold_pedestal | at most 0.5 mV | 0.087 mV | slow | met |
-| hold_droop | at most 0.2 mV | 0.165 mV | fast | met |
+| Row | Limit | Result | Worst at | Status | Bank |
+|---|---|---|---|---|---|
+| convert_typical, 17 temperatures at typical | at most 2 C | 0.625 C | every temperature | met | extracted |
+| temperature_error, 17 temperatures, every corner | at most 2 C | 0.625 C | every run | met | extracted |
+| latency, end of sample to code | at most 1000 ns | 875 ns | slow | met | extracted |
+| wake, pd release to the first valid code | at most 2000 ns | 1147 ns | every corner | met | extracted |
+| offset_sigma, 30 samples at vcm 0.07 and 0.40 V, tt, slow and fast | at most 3 mV | 2.32 mV | fast, 0.07 V | met | extracted |
+| pd_current, clock running | at most 1 uA | 0.974 uA | fast | met | extracted |
+| supply_current, 1 MS/s | at most 50 uA | 35.2 uA | tt | met | extracted |
+| sub_ladder_load | at most 0.1 C | 0.070 C | fast | met | none in the bench |
+| segment_codes, codes 56 to 63 from their centres | 0 LSB | 0 LSB | tt | met | extracted |
+| kickback, on vhold, S4 and r1..r3 at each strobe | at most 0.5 mV | 2.79 mV | fast | missed, pending | extracted |
+| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | 0.295 mV | tt, 80 C | met | extracted |
+| systematic_offset, worst of the five at nominal | at most 0.5 mV | 0.156 mV | tt, 0.40 V | met | extracted |
+| hold_tau | at most 16 ns | 12.6 ns | slow | met | extracted, as load |
+| hold_pedestal | at most 0.5 mV | 0.293 mV | slow | met | extracted, as load |
+| hold_droop | at most 0.2 mV | 0.161 mV | slow | met | extracted, as load |
+
+The same run's signoff/varlin_bank.toml, on the drawn bank alone, ends SIGNOFF
+PASS: zero DRC errors, an LVS match, extraction, an area of 11430 um2, the
+planted layout fault caught by LVS, and a decision time at slow with 1 mV of
+overdrive at 0.40 V of 9.43 ns against 10 ns (the bank's own row, extracted). `make layout-rules`
+found no marker of our own LU.b and wide-metal rules.
 
 The model, the control's Icarus bench and its OpenROAD flow are not built yet,
 so model_agreement, logic_bench, logic_reset and the three flow rows are on
 the pending list, and the two stretch rows (duty_cycled_current and
-missing_codes) are printed as not measured. The verdict is SIGNOFF OPEN.
+missing_codes) are printed as not measured. The verdict of signoff/varlin.toml
+is SIGNOFF OPEN.
 
 ## Use
 
@@ -60,13 +71,17 @@ Two commands cover the usual work:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the control and converts one temperature (TSENSE=25 by default) at typical |
-| `make test` | builds everything from source, runs the Python tests and the control's self-check, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make test` | builds everything from source, runs the Python tests, the control's self-check and our own layout rules, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | writes the comparator bank's GDS to build/layout/ |
+| `make crossings` | runs the shortest bench of each block, the conversion and the latency at four crossings of the specification's ranges, outside CI |
+| `make plots` | redraws the layout picture in doc/plots/ |
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure is on the pending list in signoff/pending. The other tools
 are ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Verilator, Yosys with
-read_slang, Icarus Verilog, Python 3.11 and pytest.
+read_slang, Icarus Verilog, KLayout, Magic and Netgen (which signoff runs for
+the bank's DRC, extraction and LVS), Python 3.11 and pytest.
 
 ## Pins
 
@@ -86,9 +101,10 @@ read_slang, Icarus Verilog, Python 3.11 and pytest.
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: varlin_sample_hold, varlin_break_ladder and varlin_sub_ladder (generated by scripts/ladder.py), varlin_mux_tree, varlin_comparator and varlin_comparator_bank, the core and the two tops |
+| layout/ | varlin_comparator_bank.py, the KLayout script that draws the bank from the kit's PCells, our own LU.b and wide-metal rules in rules/, the plot script and the make rules |
 | rtl/ | the control in SystemVerilog, its co-simulation wrapper and the make rules that build both views |
 | benches/ | one ngspice deck a bench |
-| scripts/ | ladder.py and its parameters, gates_to_spice.py |
-| signoff/ | varlin.toml, the locked limits and the pending list |
+| scripts/ | ladder.py and its parameters, gates_to_spice.py, and crossings.toml, the configuration of the crossing runs |
+| signoff/ | varlin.toml (the whole circuit), varlin_bank.toml (the drawn bank alone), the locked limits and the pending list |
 | tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design_review.rst and notes.md |
+| doc/ | design_review.rst, notes.md and plots/ with the layout picture |

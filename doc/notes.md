@@ -60,9 +60,23 @@ are from the schematic unless a note says otherwise.
   one. Planted gate shifts on the cross PMOS came through at 0.75 of their size
   at fast and 0.07 V, against 0.19 at 0.40 V. The kit's fixed 2 nm length
   mismatch of the pair and the cross PMOS added about 1 mV more. The fix is a
-  wider and longer pair (36/0.5 um in four fingers), a shorter tail
-  (2/0.75 um) and shorter cross PMOS (12/0.25 um), which integrate more gain
-  before the pair leaves saturation.
+  wider and longer pair (36/0.5 um in four fingers) and shorter cross PMOS
+  (12/0.25 um), which integrate more gain before the pair leaves saturation.
+  The schematic then read 2.33 mV or less at both common modes and every
+  corner, with the tail later widened to 6 um for the drawn bank's speed
+  (offset runs of 30 samples at tt, slow and fast, table below).
+
+  | Corner | Schematic, 0.07 V | Schematic, 0.40 V | Extracted, 0.07 V | Extracted, 0.40 V |
+  |---|---|---|---|---|
+  | tt | 2.03 | 1.20 | 2.01 | 1.00 |
+  | slow | 2.08 | 1.08 | 1.81 | 0.83 |
+  | fast | 2.33 | 1.47 | 2.32 | 1.28 |
+
+  The table gives offset_sigma in mV with the 6 um tail, 30 samples of F1 each.
+  The schematic figures come from scratch runs of the offset bench with
+  `--schematic`, the extracted ones from the clean-clone CI run of commit
+  7a5da03. The extracted bank draws its own mismatch, finger by finger.
+
 - **A single PMOS finger wider than about 12 um carries a third of the current
   per um** in the kit's model (20 um: 0.094 against 0.27 uA/um at slow), which
   made the schematic's one-finger pair look slow. Every multi-finger device now
@@ -73,6 +87,8 @@ are from the schematic unless a note says otherwise.
   what the model assumes for that width. The comparator's sampling switches and
   dummies now carry the drawn areas and perimeters. Droop at fast did not move
   with them (0.1606 to 0.1605 mV, sample_hold bench on the schematic bank).
+  With the extracted bank as load the CI run of commit 7a5da03 reads 0.161 mV
+  at slow and 0.135 mV at fast, against 0.2 mV.
 
 ## Comparator bank layout
 The bank is drawn by layout/varlin_comparator_bank.py. Its failures, each
@@ -149,8 +165,18 @@ and overlap feedthrough, dumped onto a reference node of about 30 fF within
 The cost of the input filters is settling. A 26 mV reference step through
 170 kOhm leaves -0.39 mV on the sampling node after three cycles at slow
 (scratch run), against -0.12 mV before. A 0.15 um switch reached 0.46 mV at
-tt but left -0.54 mV of settling error at slow and was not kept. The row stays
-on the pending list with its figure.
+tt but left -0.54 mV of settling error at slow and was not kept.
+
+The mended comparator and the drawn bank made the row worse. With the 36 um
+pair the schematic read 1.52 mV at slow and 1.15 mV at fast (kickback bench,
+schematic bank, 2 um tail). The clean-clone CI run of commit 7a5da03, with the
+extracted bank and the 6 um tail, reads 2.36 mV at tt and 2.79 mV at fast, and
+a scratch run of the extracted bank with the 2 um tail read the same (2.36 and
+2.79 mV), so the tail is not the cause. The largest kicks land on r1..r3 0.6 to
+2 ns after the coarse flash strobe rises (+1.2 and -1.5 mV on r1 at fast). The
+shares of the larger pair's gate charge and of the drawn wiring were not split
+out. temperature_error, segment_codes and hold_residual still hold with it.
+The row stays on the pending list with its figure.
 
 ## Sample-and-hold
 - **Pedestal of 0.52 mV at tt and 0.74 mV at fast at 0.07 V**, with half-size
@@ -179,6 +205,10 @@ on the pending list with its figure.
   at fast in the whole signoff run. A scratch split of that current put about
   0.47 uA in the always-on logic, 0.18 uA in the clock-stop gate switching with
   clk running and 0.27 uA in the core and vref pin.
+- **0.974 uA at fast with the drawn bank** (pd bench, clean-clone CI run of
+  commit 7a5da03), against 0.956 uA before the comparator's larger pair and
+  tail. The margin to 1 uA is now 26 nA, and the bank's share was not split
+  out.
 - **The footer needs an isolated p-well in layout.** Every sg13g2 stdcell has a
   p+ substrate tap under its VSS rail, which on the plain substrate would short
   the virtual ground to ground. The schematic puts the sequencer's NMOS bodies
@@ -245,15 +275,31 @@ holds no comparator.
   fired.
 
 ## CI time
-A whole `.ci/run` in a clean clone with an empty HOME on 8 cores took 1475 s
-in the run of 24 December 2026 at 07:20 UTC, inside the aim of 30 minutes.
-Three earlier whole runs on the same day took 1792 s, 2122 s and 2157 s, so the
-time varies by a third between runs of much the same work on this machine. In
-the 1475 s run the spec check took 1422 s. The times of single runs below come
-from the creation and last write of each run's log in that run. The longest
-single run is the current bench at tt (891 s; 1091 s and 1313 s in two earlier
-runs), gate-level control over two conversions, and it starts only after the
-conversion, latency, wake and offset runs, in the order of the locked rows, so
-it sets the tail. The pd bench at fast took 396 s, the latency bench at slow
-112 s, a wake run 87 to 103 s and a conversion run 46 to 66 s. Removing the
-0.25 ns step limit from the two gate-level benches did not make them faster.
+The whole `.ci/run` in a clean clone of commit 7a5da03 with an empty HOME, on
+24 December 2026 at 19:13 UTC on 8 cores, took 2011 s of wall time and 145
+CPU-minutes (bash `times`, user and system of everything it ran), inside the
+3 CPU-hours that CI allows, so that a 2-core machine needs about 73 minutes.
+The CPU time of each bench below is the sum over its runs of the time from
+writing each run's deck to the last write of its log, while eight ran side by
+side. The earlier figures come from the run logs of the clean-clone run before
+the bank was drawn.
+
+| Bench | Runs before | CPU-minutes before | Runs now | CPU-minutes now |
+|---|---|---|---|---|
+| conversion | | 53 | 51 | 47 |
+| offset | 60 | 22 | 186 | 47 |
+| current | 1 | 19 | 1 | 19 |
+| pd | 1 | 8 | 1 | 8 |
+| codes | 8 | 9 | 8 | 7 |
+| kickback, wake, latency, sample_hold, loading | | about 9 | 19 | 14 |
+| whole CI | | 120 | | 145 |
+
+The offset bench now takes 9 bisection steps over +-16 mV instead of 11, so
+its last step is 31 uV. It alters its sources instead of resetting the
+circuit, and limits its step to 0.5 ns after the decision. It bisects all five comparators in each run,
+so the systematic-offset row costs no runs of its own beyond its six nominal
+ones. Alone on the machine a sample took 16.4 s before and 8.5 s after, and
+F1's offset moved by at most 39 uV over the same 30 samples at fast and
+0.07 V. The row grew from 60 to 180 runs, so it still doubled. The conversion
+runs gained 11 % from their 1 ns step, with the extracted bank in place, and
+where the rest of their time goes was not split out.
