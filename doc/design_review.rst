@@ -174,7 +174,8 @@ design and the test or run that exercises its failing case. The findings cite
        both common modes and every corner (L7). The drain, decision and
        sampled nodes are drawn as mirrored pairs, with a named trim on inn_s
        for the input pair's common-centroid wiring. The worst of the five
-       extracted comparators reads 0.28 mV or less at every corner.
+       extracted comparators reads 0.156 mV or less at every corner (run of
+       commit 7a5da03).
      - Row offset_sigma on the extracted bank, and row systematic_offset
        (the worst of the five comparators at nominal, bisected side by side
        in one bank, at 0.07 and 0.40 V and every corner).

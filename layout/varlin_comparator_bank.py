@@ -488,7 +488,7 @@ SWITCHES = {"nmos": ((("switch_p",), "inp_f", ("track",), "inp_s"), (("switch_n"
 SW_TRACKS = ["vss", "inp_s", "vss", "inn_s", "vss", "inp_f inn_f", "vss"]
 # Trim of the sampled nodes. The input pair's outer A units give inp_s longer gate wiring than the
 # centre B units give inn_s, so the inn_s track runs on past both ends of the pair by TRIM.
-TRIM = float(globals().get("trim", 0.4))
+TRIM = 0.4
 LOGIC_SHIELDED = ["track", "vss", "cancel", "vss", "decide_n decide_p", "vss", "held", "", "held_b", ""]
 
 # Metal4 risers of the core, in steps of 0.84 um from the centre line

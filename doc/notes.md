@@ -122,7 +122,8 @@ decision bench at slow and a copy of the offset bench):
   the pair's overlap, by a ratio that this capacitance sets. The inn_s track
   now runs on 0.4 um past each end of the pair, a trim named in the script,
   which balances the two within 0.01 fF. The worst of the five read 0.28 mV at
-  fast and 0.07 V after it (nominal offset runs on the extracted bank).
+  fast and 0.07 V after it (nominal offset runs on the extracted bank, 2 um
+  tail), and 0.156 mV with the 6 um tail in the CI run of commit 7a5da03.
 - **12.57 ns decision at slow on the extracted bank** with the 2 um tail,
   against 8.74 ns on the schematic. The drain and decision nodes carry about
   17 fF each of wiring and junction. A 6 um tail gives 9.43 ns, and raises the
