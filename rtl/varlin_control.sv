@@ -1,14 +1,24 @@
-// Always-on part of the VARLIN control around the power-gated sequencer.
+// Always-on part of the VARLIN control, beside the sequencer on its switched rail.
 module varlin_control (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       pd,         // asynchronous, active high
-    input  logic       c1,
-    input  logic       c5,
+    input  logic       pd,              // asynchronous, active high
     input  logic       f1,
     input  logic       f2,
     input  logic       f3,
-    output logic       sample,     // high = track
+    input  logic       gated_sample,    // from the switched domain
+    input  logic       gated_ladder_en,
+    input  logic       gated_strobe_c1,
+    input  logic       gated_strobe_c5,
+    input  logic       gated_strobe_f,
+    input  logic [7:0] gated_seg,
+    input  logic [3:0] gated_fsel,
+    input  logic       gated_valid,
+    input  logic       gated_load,
+    output logic       clk_run,
+    output logic       awake,
+    output logic       sleep,           // gate of the header, high = sequencer off
+    output logic       sample,          // high = track
     output logic       ladder_en,
     output logic       strobe_c1,
     output logic       strobe_c5,
@@ -22,14 +32,12 @@ module varlin_control (
     // CLOCK STOP
     // One static gate, so that no flop toggles in power-down. A runt edge when
     // pd falls is harmless because every register is still held by the synchronizer.
-    logic clk_run;
     assign clk_run = clk & ~pd;
 
     // RELEASE SYNCHRONIZER
     // Assertion of pd or rst_n reaches every register at once, release passes two flops.
     logic       hold_n;
     logic [1:0] sync;
-    logic       awake;
 
     assign hold_n = rst_n & ~pd;
 
@@ -39,35 +47,15 @@ module varlin_control (
 
     assign awake = sync[1];
 
-    // FOOTER GATE
-    // The footer closes as soon as pd falls, which gives the sequencer at least one
-    // clock period to power up before the synchronizer releases its reset.
-    logic power_on;
-    assign power_on = ~pd;
-
-    // SEQUENCER
-    logic       gated_sample, gated_ladder_en, gated_strobe_c1, gated_strobe_c5, gated_strobe_f;
-    logic [7:0] gated_seg;
-    logic [3:0] gated_fsel;
-    logic       gated_valid, gated_load;
-
-    varlin_sequencer sequencer (
-        .clk_run, .awake, .power_on, .c1, .c5, .f1, .f2, .f3,
-        .sample    (gated_sample),
-        .ladder_en (gated_ladder_en),
-        .strobe_c1 (gated_strobe_c1),
-        .strobe_c5 (gated_strobe_c5),
-        .strobe_f  (gated_strobe_f),
-        .seg       (gated_seg),
-        .fsel      (gated_fsel),
-        .valid     (gated_valid),
-        .load      (gated_load)
-    );
+    // HEADER GATE
+    // The header closes as soon as pd and rst_n are both released, which gives the
+    // switched rail at least one clock period to come up before awake rises.
+    assign sleep = ~hold_n;
 
     // ISOLATION
-    // Every output of the gated domain floats in power-down and passes an AND with
-    // awake, which is low whenever pd or rst_n is. With its other input low the AND
-    // draws no crowbar current from a floating input.
+    // Every output of the switched domain falls low or floats while its rail is down
+    // and passes an AND with awake, which is low whenever pd or rst_n is. With its
+    // other input low the AND draws no crowbar current from a floating input.
     logic load;
 
     assign sample    = gated_sample & awake;

@@ -1,4 +1,4 @@
-// Co-simulation wrapper of varlin_control with one input and one output vector for ngspice d_cosim.
+// Co-simulation wrapper of varlin_logic with one input and one output vector for ngspice d_cosim.
 module varlin_control_cosim (
     input  logic [7:0]  inputs,    // clk rst_n pd c1 c5 f1 f2 f3, first is the MSB
     output logic [23:0] outputs    // in the port order of the SPICE subcircuit, first is the MSB
@@ -14,10 +14,11 @@ module varlin_control_cosim (
 
     assign {clk, rst_n, pd, c1, c5, f1, f2, f3} = inputs;
 
-    varlin_control control (
+    varlin_logic control (
         .clk, .rst_n, .pd, .c1, .c5, .f1, .f2, .f3,
         .sample, .ladder_en, .strobe_c1, .strobe_c5, .strobe_f,
-        .seg, .fsel, .code, .valid
+        .seg, .fsel, .code, .valid,
+        .sleep ()
     );
 
     assign outputs = {sample, ladder_en, strobe_c1, strobe_c5, strobe_f,

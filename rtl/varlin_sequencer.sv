@@ -1,8 +1,7 @@
-// Conversion sequencer of the VARLIN ADC, placed in the power-gated domain of the control.
+// Conversion sequencer of the VARLIN ADC, on the switched rail vdd_seq behind the header.
 module varlin_sequencer (
     input  logic       clk_run,
     input  logic       awake,      // asynchronous reset, low in reset and power-down
-    input  logic       power_on,   // gate of the domain's footer switch, no logic load
     input  logic       c1,
     input  logic       c5,
     input  logic       f1,

@@ -1,4 +1,4 @@
-// Quick self-check of varlin_control against an ideal model of the ladders and comparators.
+// Quick self-check of varlin_logic against an ideal model of the ladders and comparators.
 `timescale 1ns / 1ps
 
 module control_check;
@@ -10,7 +10,9 @@ module control_check;
     logic [3:0] fsel;
     logic [5:0] code;
 
-    varlin_control dut (.*);
+    logic       sleep;
+
+    varlin_logic dut (.*);
 
     always #31.25 clk = ~clk;
 
@@ -89,7 +91,7 @@ module control_check;
     endtask
 
     // GATED DOMAIN OFF
-    // Every register of the sequencer goes unknown, as it would with its footer open,
+    // Every register of the sequencer goes unknown, as it would with its header open,
     // and keeps that value after release until the reset acts at the first clock.
     task automatic collapse_sequencer();
         logic [5:0] held = code;
@@ -108,7 +110,7 @@ module control_check;
         repeat (2) @(negedge clk);
         expect_idle("with the sequencer unpowered");
         if (code !== held) fail("code not held with the sequencer unpowered");
-        if (dut.power_on !== 1'b0) fail("footer on in power-down");
+        if (sleep !== 1'b1) fail("header on in power-down");
         release dut.sequencer.cycle;
         release dut.sequencer.done;
         release dut.sequencer.ladder_en;
@@ -143,7 +145,7 @@ module control_check;
 
         vin = input_uv;
         @(negedge clk) #5 pd = 1'b0;
-        #0.5 if (dut.power_on !== 1'b1) fail("footer not on at once after pd falls");
+        #0.5 if (sleep !== 1'b0) fail("header not on at once after pd falls");
         for (int edge_count = 1; edge_count <= 19; edge_count++) begin
             @(posedge clk) #5;
             if (edge_count == 1 && dut.awake !== 1'b0) fail("sequencer out of reset one edge after wake");
