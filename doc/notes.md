@@ -173,11 +173,31 @@ pair the schematic read 1.52 mV at slow and 1.15 mV at fast (kickback bench,
 schematic bank, 2 um tail). The clean-clone CI run of commit 7a5da03, with the
 extracted bank and the 6 um tail, reads 2.36 mV at tt and 2.79 mV at fast, and
 a scratch run of the extracted bank with the 2 um tail read the same (2.36 and
-2.79 mV), so the tail is not the cause. The largest kicks land on r1..r3 0.6 to
-2 ns after the coarse flash strobe rises (+1.2 and -1.5 mV on r1 at fast). The
-shares of the larger pair's gate charge and of the drawn wiring were not split
-out. temperature_error, segment_codes and hold_residual still hold with it.
-The row stays on the pending list with its figure.
+2.79 mV), so the tail is not the cause. The largest kicks land on r1..r3 at the
+fine flash strobe (+2.2 and -2.8 mV on r2 at fast), and reach 1.6 mV at the
+coarse flash strobe.
+temperature_error, segment_codes and hold_residual still hold with it.
+
+Split of the kick at fast and 75 C (kickback bench, one run each, scratch
+configurations):
+
+| Bank | Largest rise | Largest fall | Where |
+|---|---|---|---|
+| schematic, the mended comparator | 0.01 mV | 1.15 mV | r2, fine strobe |
+| schematic with 0.52 fF between each switch's two sides | 2.37 mV | 1.13 mV | r2, fine strobe |
+| the same, with 0.07 fF from track and 0.015 fF from cancel to the filter side | 1.69 mV | 1.76 mV | r2, fine strobe |
+| extracted (clean-clone CI run of 7a5da03) | 2.23 mV | 2.79 mV | r2, fine strobe |
+
+The capacitances are those that the extraction of the drawn bank gives for
+every comparator. The fall in the schematic is the switch's own channel charge,
+which the overlap-only PMOS dummy does not take back. The rise comes from the
+drawn wiring. The filter-side and sampled-side wires of each input switch run
+close enough to couple 0.52 fF across the open switch, so the sampled gate's
+bootstrap when the tail fires reaches the pin. Two changes are therefore
+needed: the two sides of each switch drawn apart or shielded from each other,
+and a dummy that takes back channel charge, which attempt 1 showed must be
+timed within about 100 ps of the switch. Neither was made. The row stays on
+the pending list with its figure.
 
 ## Sample-and-hold
 - **Pedestal of 0.52 mV at tt and 0.74 mV at fast at 0.07 V**, with half-size
