@@ -592,8 +592,8 @@ def comparator():
     latch_offset = 0.2 - latch_info.left
     latch_half = latch_offset + latch_info.right
     reset_offsets, reset_end = outward([reset_info, reset_info, split_info], latch_half)
-    logic_ends = [grid(1, -slots(LOGIC_N[0], "nmos")), grid(1, slots(LOGIC_N[1], "nmos")),
-                  grid(0, -slots(LOGIC_P[0], "pmos")), grid(0, slots(LOGIC_P[1], "pmos"))]
+    logic_ends = [grid(1, -2 - slots(LOGIC_N[0], "nmos")), grid(1, 2 + slots(LOGIC_N[1], "nmos")),
+                  grid(0, -2 - slots(LOGIC_P[0], "pmos")), grid(0, 3 + slots(LOGIC_P[1], "pmos"))]
     first = int((-pair_half - 1.0) // (2 * PITCH)) - 3
     logic_ends.append(grid(0, first - 3))
     half = max(filter_x + TAB + 0.82, pair_end + 1.0, reset_end + 1.0, max(map(abs, logic_ends)) + 0.8)

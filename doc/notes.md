@@ -130,6 +130,11 @@ decision bench at slow and a copy of the offset bench):
   extracted offset sigma at fast and 0.07 V from 1.94 to 2.32 mV (30 samples).
 - **Magic's extraction ran for over 10 minutes** on an intermediate layout with
   poly and Metal1 over the substrate tap, and was stopped.
+- **The cell's half-width left out the logic rows' end offsets** (two slots
+  at the left, two or three at the right). It was masked because the filter
+  plates set the half-width, and a longer logic row would have overlapped the
+  next comparator. The offsets are now counted, and the GDS is unchanged (a
+  KLayout XOR of all 33 layers gives no difference).
 
 The LU.b and wide-metal rules of layout/rules/varlin_rules.drc were meant to
 run as the bank configuration's own deck, but signoff refuses `[decks] own` in
@@ -196,8 +201,37 @@ close enough to couple 0.52 fF across the open switch, so the sampled gate's
 bootstrap when the tail fires reaches the pin. Two changes are therefore
 needed: the two sides of each switch drawn apart or shielded from each other,
 and a dummy that takes back channel charge, which attempt 1 showed must be
-timed within about 100 ps of the switch. Neither was made. The row stays on
-the pending list with its figure.
+timed within about 100 ps of the switch. Three attempts followed, each in scratch copies of the comparator and the
+layout script, with the extracted bank (kickback bench at 75 C, one run a
+corner):
+
+6. cancel from a buffered strobe of its own, whose first stage switches low
+   in the strobe edge, so that the dummy's feedthrough meets the switch's
+   turn-off. The inverse of track had risen about 70 ps after the switch
+   opened at fast. Schematic: 0.31 mV at fast and 0.16 mV at tt. Extracted:
+   2.16 mV at fast and 1.59 mV at tt, now set by the wiring.
+7. With 6, the hold plates drawn 5 um from the filter plates with a grounded
+   TopMetal1 strip between them, and the filter-side track laid lowest in the
+   switch channel. The coupling across the switch fell from 0.52 to 0.25 fF
+   and from track to the filter side from 0.07 to 0.025 fF. Extracted:
+   0.78 mV at tt and 1.03 mV at fast, r2 at the fine strobe. At slow the row
+   read 2.14 mV, from r3 still settling at the coarse strobe. The bank grew
+   from 11430 to 13896 um2, its decision at slow from 9.43 to 9.64 ns, and
+   the nominal offset of the worst comparator from 0.156 to 0.28 mV.
+8. With 6 and 7, the switch's own drain column moved under its pin, or the
+   sampled side moved inward: 0.21 fF across the switch either way, because
+   the two Metal1 pieces of the switch face each other 0.19 um apart. Getting
+   under 0.05 fF needs a grounded Metal2 stub between them and a wider switch
+   pitch, which was not drawn.
+
+The kickback bench judges every node in every window, so two drifts that no
+comparator change removes count as kick: s4 falls by about 10 uV/ns at fast
+during the coarse window (0.62 mV, where no comparator uses s4), and at slow
+r1..r3 are still settling from the step at the end of C1's strobe when the
+coarse strobe starts (1.5 mV on the schematic). The conversion bench still
+reads 0.625 C at slow and 80 C with attempt 7. Attempts 6 and 7 were not taken
+into the design, because neither meets the row and 7 costs 22 % of the bank's
+area. The row stays on the pending list with its figure.
 
 ## Sample-and-hold
 - **Pedestal of 0.52 mV at tt and 0.74 mV at fast at 0.07 V**, with half-size
