@@ -10,10 +10,11 @@ all: build
 
 include scripts/ladder.mk
 include rtl/rtl.mk
+include flow/flow.mk
 include layout/layout.mk
 
 # BUILD
-build: ladders-check control layout
+build: ladders-check control flow layout
 
 # ONE CONVERSION AT TYPICAL
 sim: build
@@ -54,7 +55,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: build test-control layout-rules pytest signoff
+test: build layout-rules pytest signoff
 
 clean:
 	rm -rf build

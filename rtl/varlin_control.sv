@@ -32,7 +32,17 @@ module varlin_control (
     // CLOCK STOP
     // One static gate, so that no flop toggles in power-down. A runt edge when
     // pd falls is harmless because every register is still held by the synchronizer.
-    assign clk_run = clk & ~pd;
+    // Synthesis gets the kit's AND by hand, because the NOR with an inverted input
+    // that it maps otherwise toggles its inverter with clk in power-down.
+    logic run_enable;
+
+    assign run_enable = ~pd;
+
+`ifdef SYNTHESIS
+    sg13g2_and2_1 clock_stop (.A(clk), .B(run_enable), .X(clk_run));
+`else
+    assign clk_run = clk & run_enable;
+`endif
 
     // RELEASE SYNCHRONIZER
     // Assertion of pd or rst_n reaches every register at once, release passes two flops.

@@ -14,15 +14,11 @@ DECLARATION = re.compile(rf"^(input|output|inout|wire)\s*(?:\[(\d+):(\d+)\])?\s*
 ASSIGN = re.compile(r"^assign\s+(.+?)\s*=\s*(.+)$")
 SELECT = re.compile(rf"^({IDENTIFIER})\s*(?:\[(\d+)(?::(\d+))?\])?$")
 SUPPLY_PINS = ("VDD", "VSS")
-
-# FOOTER SWITCH
-# Figures from DC operating points of the single device on the kit's models. At 20 um
-# it is 40 Ohm on at slow, so the sequencer's average current drops well under a
-# millivolt, and it passes 61 nA off at fast with 1.32 V across it, which bounds the
-# gated domain's share of the power-down current.
-FOOTER_DEVICE = "sg13_lv_nmos w=20u l=0.13u ng=10"
-FOOTER_REASON = "40 Ohm on at slow for a small drop while running, 61 nA off at fast (single device, DC)"
-
+# Output pins of the kit's cells. OpenROAD leaves an unconnected one out of the instance
+# (the clock tree's dummy loads), while a missing input would float a gate.
+OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO")
+COMPONENTS = re.compile(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", re.S | re.M)
+COMPONENT = re.compile(r"^-\s+(\S+)\s+([A-Za-z_]\w*)\s[^;]*;$", re.S)
 
 class NetlistError(Exception):
     pass
@@ -161,6 +157,8 @@ def parse(text, cells):
                 if pin not in expected and not (kind in cells and pin in cells[kind]):
                     raise NetlistError(f"instance {instance_name} connects pin {pin}, which {owner} does not have")
             for pin in expected:
+                if kind in cells and pin in OUTPUT_PINS:
+                    pins.setdefault(pin, None)
                 if pin not in pins:
                     raise NetlistError(f"instance {instance_name} leaves pin {pin} of {owner} out")
     return modules, tops[0]
@@ -223,7 +221,7 @@ def order_of_writing(modules, top):
     return order
 
 
-def subcircuit(module, name, order, supplies, cells, modules, names, gated):
+def subcircuit(module, name, order, supplies, cells, modules, names, physical=()):
     power, ground = supplies
     bits = port_bits(module)
     root = resolve_aliases(module, bits)
@@ -232,7 +230,6 @@ def subcircuit(module, name, order, supplies, cells, modules, names, gated):
         return root(bit_name(net, module.ports))
 
     lines = [f".subckt {name} " + " ".join(order)]
-    footers = []
     for kind, instance, pins in module.instances:
         instance_node = re.sub(r"\W", "_", instance.lstrip("\\"))
         if kind in cells:
@@ -264,28 +261,48 @@ def subcircuit(module, name, order, supplies, cells, modules, names, gated):
                 raise NetlistError(f"instance {instance} connects {len(outside)} bits to port {port} of "
                                    f"module {plain_name(kind)}, which has {len(pins_inside)}")
             nodes += outside
-        child_ground = ground
-        if kind in gated:
-            child_ground = f"{instance_node}_vss"
-            switch = pins[gated[kind]]
-            if switch is None:
-                raise NetlistError(f"instance {instance} leaves the footer gate {gated[kind]} unconnected")
-            footers += [
-                "",
-                f"* FOOTER OF {instance_node.upper()}",
-                "* Written by scripts/gates_to_spice.py. Every cell ties its VSS rail to the body through its",
-                "* own tap, so the domain must sit in an isolated p-well (nBuLay under an NWell ring) or the",
-                "* substrate shorts the footer.",
-                f"x{instance_node}_footer {child_ground} {node(switch)} {ground} {ground} {FOOTER_DEVICE}"
-                f" ; {FOOTER_REASON}",
-            ]
-        lines.append(f"x{instance_node} " + " ".join(nodes + [power, child_ground]) + f" {names[kind]}")
-    lines += footers
+        lines.append(f"x{instance_node} " + " ".join(nodes + [power, ground]) + f" {names[kind]}")
+
+    if physical:
+        lines.append("* physical-only cells from the layout")
+    for instance, kind in physical:
+        instance_node = re.sub(r"\W", "_", instance)
+        lines.append(f"x{instance_node} {power} {ground} {kind}")
     lines.append(f".ends {name}")
     return lines
 
 
-def convert(text, cells, name, order, supplies, library, gated_module=None, switch=None):
+def read_physical(text, module, cells):
+    """Components of a DEF that the netlist leaves out, each of a cell with supply pins only."""
+    found = COMPONENTS.search(text)
+    if not found:
+        raise NetlistError("the DEF has no COMPONENTS section")
+    entries = [" ".join(entry.split()) for entry in re.split(r"(?m)^\s*(?=- )", found[2]) if entry.strip()]
+    if len(entries) != int(found[1]):
+        raise NetlistError(f"the DEF announces {found[1]} components and lists {len(entries)}")
+
+    in_netlist = {instance.lstrip("\\") for _, instance, _ in module.instances}
+    physical, placed = [], set()
+    for entry in entries:
+        component = COMPONENT.match(entry)
+        if not component:
+            raise NetlistError(f"cannot read the component '{entry[:80]}'")
+        instance, kind = component[1].replace("\\", ""), component[2]
+        placed.add(instance)
+        if instance in in_netlist:
+            continue
+        if kind not in cells:
+            raise NetlistError(f"component {instance} is of cell {kind}, which the SPICE library does not define")
+        if any(pin not in SUPPLY_PINS for pin in cells[kind]):
+            raise NetlistError(f"component {instance} of cell {kind} has signal pins and is not in the netlist")
+        physical.append((instance, kind))
+    missing = sorted(in_netlist - placed)
+    if missing:
+        raise NetlistError(f"instances {missing[:5]} of the netlist are not placed in the DEF")
+    return physical
+
+
+def convert(text, cells, name, order, supplies, library, layout=None):
     modules, top = parse(text, cells)
     power, ground = supplies
     bits = port_bits(modules[top])
@@ -293,29 +310,23 @@ def convert(text, cells, name, order, supplies, library, gated_module=None, swit
     extra = sorted(set(order) - set(bits) - {power, ground})
     if missing or extra:
         raise NetlistError(f"port list differs from module {plain_name(top)}: missing {missing}, not in module {extra}")
+    if layout is not None and len(modules) > 1:
+        raise NetlistError("a DEF goes with a flat netlist only")
+    physical = read_physical(layout, modules[top], cells) if layout is not None else []
 
     names = {module: f"{plain_name(module)}_gates" for module in modules}
     names[top] = name
 
-    # GATED DOMAIN
-    gated = {}
-    if gated_module is not None:
-        kinds = [module for module in modules if plain_name(module) == gated_module and module != top]
-        if not kinds:
-            raise NetlistError(f"no module {gated_module} below the top of the netlist to gate")
-        for kind in kinds:
-            if switch not in modules[kind].ports or modules[kind].widths[switch] is not None:
-                raise NetlistError(f"module {gated_module} has no one-bit port {switch} for the footer gate")
-            gated[kind] = switch
-
+    source = "the routed netlist and DEF" if layout is not None else "the gate netlist"
     lines = [
-        f"* Generated by scripts/gates_to_spice.py from the yosys netlist of {plain_name(top)}. Do not edit.",
+        f"* Generated by scripts/gates_to_spice.py from {source} of {plain_name(top)}. Do not edit.",
         f".include {library}",
     ]
     for module in order_of_writing(modules, top):
         pins = order if module == top else port_bits(modules[module]) + [power, ground]
         lines.append("")
-        lines += subcircuit(modules[module], names[module], pins, supplies, cells, modules, names, gated)
+        lines += subcircuit(modules[module], names[module], pins, supplies, cells, modules, names,
+                            physical if module == top else ())
     lines.append("")
     return "\n".join(lines)
 
@@ -326,8 +337,7 @@ def main(argv=None):
     parser.add_argument("--cells", required=True, help="SPICE library of the standard cells")
     parser.add_argument("--name", required=True, help="name of the subcircuit to write for the top module")
     parser.add_argument("--ports", required=True, help="port order, bus bits as seg0, supplies last")
-    parser.add_argument("--gated", help="module whose instances sit on a virtual ground behind a footer")
-    parser.add_argument("--switch", help="one-bit input port of the gated module that drives the footer gate")
+    parser.add_argument("--def", dest="layout", help="DEF of the routed block, for its fill and other physical-only cells")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
@@ -335,10 +345,9 @@ def main(argv=None):
     try:
         if len(order) < 2:
             raise NetlistError("the port list needs the supply and ground at its end")
-        if (args.gated is None) != (args.switch is None):
-            raise NetlistError("--gated and --switch go together")
+        layout = Path(args.layout).read_text() if args.layout else None
         text = convert(Path(args.netlist).read_text(), read_cells(args.cells), args.name, order,
-                       (order[-2], order[-1]), Path(args.cells).resolve(), args.gated, args.switch)
+                       (order[-2], order[-1]), Path(args.cells).resolve(), layout)
     except (NetlistError, OSError) as error:
         sys.exit(f"gates_to_spice: {error}")
     Path(args.output).write_text(text)

@@ -28,3 +28,11 @@ rclk clk vss 1G
 rrst rst_n vss 1G
 rpd pd vss 1G
 .ends varlin_cosim
+
+* The gate-level macro as the wake bench sees it: the same outputs, with the switched
+* rail reaching vdd at fake_rail and awake rising at fake_awake.
+.subckt varlin vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd vss
+xcosim vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd vss varlin_cosim
+brail vdd_seq vss v = {vdd*(time > fake_rail ? 1 : 0)}
+bawake awake vss v = {vdd*(time > fake_awake ? 1 : 0)}
+.ends varlin

@@ -1,0 +1,37 @@
+current_design varlin_sequencer
+
+# CLOCK
+set period 62.5
+create_clock -name clk_run -period $period [get_ports clk_run]
+set_clock_uncertainty -setup 0.1 [get_clocks clk_run]
+set_clock_uncertainty -hold 0.05 [get_clocks clk_run]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVERS AND LOADS
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.01 [all_outputs]
+
+# RESET FROM THE SYNCHRONIZER
+# awake leaves the always-on block's second synchronizer flop on the same clk_run edge,
+# at least its clock-to-output time later, so its removal check against this block's
+# tree is a real race.
+set_input_delay -clock clk_run -max 5 [get_ports awake]
+set_input_delay -clock clk_run -min 0.2 [get_ports awake]
+
+# COMPARATOR OUTPUTS
+set_input_delay -clock clk_run -max 15 [get_ports {c1 c5 f1 f2 f3}]
+set_input_delay -clock clk_run -min 1 [get_ports {c1 c5 f1 f2 f3}]
+
+# TO THE ALWAYS-ON BLOCK
+# Every output passes an isolation AND there. Those that reach the code register must
+# change at least 0.85 ns after this clock pin, which covers the always-on block's tree
+# at slow less the clock stop ahead of this block, and the others 0.2 ns.
+set_output_delay -clock clk_run -max 5 [all_outputs]
+set_output_delay -clock clk_run -min -0.2 [all_outputs]
+set_output_delay -clock clk_run -min -0.85 [get_ports {load seg[*] fsel[3]}]
