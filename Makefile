@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TSENSE ?= 25
 
-.PHONY: all build sim sample-hold crossings test pytest signoff pending clean
+.PHONY: all build sim sample-hold crossings test pytest signoff pending clean plot-wake
 
 all: build
 
@@ -12,6 +12,7 @@ include scripts/ladder.mk
 include rtl/rtl.mk
 include flow/flow.mk
 include layout/layout.mk
+include model/model.mk
 
 # BUILD
 build: ladders-check control flow layout
@@ -36,6 +37,18 @@ crossings: build
 	done
 	$(SIGNOFF) sim scripts/crossings.toml offset --corner $(CROSSINGS) --samples 0 --at vcm=0.07,0.4 -j $(CROSSING_JOBS) --out build/crossings/offset
 	$(SIGNOFF) sim scripts/crossings.toml conversion --corner $(CROSSINGS) --at tsense=0,40,80 -j $(CROSSING_JOBS) --out build/crossings/conversion
+
+# PLOTS
+# The datasheet's curves are drawn from the runs that make test leaves in build/signoff,
+# so make test comes first. CI draws none.
+WAKE_RUN ?= build/signoff/varlin/spec/wake/tt
+
+plots: plots-model plot-wake
+
+plot-wake:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plot_wake.py $(WAKE_RUN)/wake_waveforms.txt --corner "tt, 1.2 V, 27 C" \
+	  -o doc/plots/varlin_wake.png
 
 # TESTS
 pytest: build

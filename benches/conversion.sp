@@ -12,6 +12,9 @@ vtemperature temperature 0 pwl(0 {tfar} 700n {tfar} 720n {tsense})
 vtsense tsense_value 0 {tsense}
 .save v(tsense_value)
 
+* The conversion runs take ngspice's default tolerance. At reltol=1e-4 they gave the same
+* code at all 17 temperatures and three corners, and took about 45 % longer.
+.options reltol=1e-3
 .include benches/two_conversions.inc
 
 .control

@@ -35,4 +35,8 @@ rpd pd vss 1G
 xcosim vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd vss varlin_cosim
 brail vdd_seq vss v = {vdd*(time > fake_rail ? 1 : 0)}
 bawake awake vss v = {vdd*(time > fake_awake ? 1 : 0)}
+rsample sample vss 1G
+rstrobe_c1 strobe_c1 vss 1G
+rstrobe_c5 strobe_c5 vss 1G
+rstrobe_f strobe_f vss 1G
 .ends varlin
