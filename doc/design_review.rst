@@ -5,9 +5,7 @@ The plan was reviewed before any design work, by reading and hand arithmetic
 from the kit's model cards and Liberty. A second review of the plan added the
 cases S1 and S2. Two later changes to the architecture, each made after a
 simulation showed its failing case, are listed as A1 and A2. A review of the
-built design, from its schematics, benches and run logs, added L1 to L9. L1,
-L2, L4 and L9 concern the control's flow and power gating, which are not built
-yet. Each finding has a failing case, a severity, the fix that went into the
+built design, from its schematics, benches and run logs, added L1 to L9. Each finding has a failing case, a severity, the fix that went into the
 design and the test or run that exercises its failing case. The findings cite
 "VARLIN plan review" and its two later parts by number.
 
@@ -128,15 +126,15 @@ design and the test or run that exercises its failing case. The findings cite
      - The control's 31 flops leak 1.38 uA at fast in power-down (pd bench,
        schematic), so the macro draws 1.66 uA against 1 uA.
      - Serious
-     - The sequencer sits behind an NMOS footer that opens in power-down, and
-       AND gates hold its outputs idle. The clock stop, the synchronizer and
-       the code register stay powered. The sequencer's flops power up in an
-       unknown state and are held in reset until the synchronizer lets go. In
-       layout the sequencer needs an isolated p-well, because the stdcells tie
-       their VSS rail to the substrate.
-     - Bench pd (row pd_current), bench current (row supply_current) and the
-       control's self-check, which forces the sequencer to unknown values in
-       power-down.
+     - The sequencer is switched off in power-down, and AND gates hold its
+       outputs idle. The clock stop, the synchronizer and the code register
+       stay powered. The sequencer's flops power up in an unknown state and
+       are held in reset until the synchronizer lets go. The first cut put
+       the sequencer behind an NMOS footer, which L1 showed cannot be built,
+       so it now sits behind a PMOS header.
+     - Bench pd (row pd_current), bench current (row supply_current), bench
+       wake, and the logic bench, which forces the sequencer to unknown
+       values in power-down.
    * - A2
      - C1 strobed at the same edge that ends track, so it could sample vhold
        during the sample-and-hold's hold transient (1.1 mV for 100 ps at tt).
@@ -152,18 +150,26 @@ design and the test or run that exercises its failing case. The findings cite
        cannot be built and about 0.73 uA more would flow in power-down at
        fast.
      - Serious
-     - Not built yet. The sequencer is to become its own block on a switched
-       rail behind a hand-written PMOS header.
-     - Not built yet: the pd, current and wake benches on the routed
-       netlists of both control blocks.
+     - The sequencer is its own block in the stock flow, with its VDD pin on
+       the switched rail vdd_seq behind varlin_power_switch, a hand-written
+       16 um PMOS header with 15 pF of cap_cmim on the rail and an NMOS clamp
+       that grounds the rail in power-down. The always-on block drives the
+       header's gate, and AND gates with awake hold the sequencer's outputs.
+     - Benches pd (row pd_current), current (row supply_current) and wake
+       (rows wake and rail_lead, every corner) on the routed netlists of both
+       blocks with their fill and the header.
    * - L2
      - The flow's decap fill cells and port buffers would add over 1 uA in
        power-down at fast, which the pd bench on the yosys netlist never
        sees.
      - Serious
-     - Not built yet. The flow is to place fill cells only and leave ports
-       unbuffered or count their buffers.
-     - Not built yet: the pd bench on the routed netlists with their fill.
+     - The flow places sg13g2_fill cells only and leaves the ports
+       unbuffered. The always-on block's clock tree is built of buf_1, and
+       its clock stop is the kit's AND placed by hand, because the NOR with
+       an inverted input that synthesis chose toggled its inverter with clk
+       in power-down.
+     - Bench pd on the routed netlists with their fill, and the flow bench
+       (rows flow_routing, flow_setup and flow_hold).
    * - L3
      - A 30-sample sigma spreads by about 13 %, so a schematic at 2.87 mV
        would miss 3.0 mV on a fresh draw of the extracted bank about one
@@ -183,9 +189,12 @@ design and the test or run that exercises its failing case. The findings cite
      - No bench wakes the power-gated hardware, so a switched rail that is
        late or a corrupted first select passes every row.
      - Serious
-     - Not built yet. The wake bench is to run the routed control on the
-       kit's transistors and release pd with clk high.
-     - Not built yet: the wake bench on the routed control at every corner.
+     - The wake bench runs the routed control and the header on the kit's
+       transistors at every corner. The macro leaves reset in power-down,
+       the thermistor moves, pd falls with clk high, and the first valid code
+       must be the new one. A project row requires the rail at 95 % of vdd
+       before awake rises.
+     - Bench wake (rows wake and rail_lead, tt, slow and fast).
    * - L5
      - CI summed to 2.0 CPU-hours for the schematic design alone, and the
        rest of the specification would take it past 120 minutes on a
@@ -232,6 +241,7 @@ design and the test or run that exercises its failing case. The findings cite
      - The pd bench enters power-down at the C5 strobe, not in fine settling
        as its comment said, and both pd edges fall with clk low.
      - Minor
-     - Not built yet. The comment is to say where power-down lands, and
-       the wake bench is to release once with clk high.
-     - Not built yet: benches pd and wake on the routed control.
+     - pd now rises with clk high in cycle 13, the second of the three
+       cycles in which the fine references settle, and the bench's comment
+       says so. The wake bench releases pd with clk high.
+     - Benches pd and wake on the routed control.

@@ -10,8 +10,8 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # FLOORPLAN
-export CORE_UTILIZATION = 15
-export PLACE_DENSITY = 0.6
+export CORE_UTILIZATION ?= 40
+export PLACE_DENSITY = 0.7
 
 # Ports stay unbuffered, so every cell at a port is the one synthesis chose and the
 # macro's SPICE has no buffer that the power-down figure would leave out.
