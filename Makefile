@@ -15,7 +15,7 @@ include layout/layout.mk
 include model/model.mk
 
 # BUILD
-build: ladders-check control flow layout
+build: ladders-check control flow layout model
 
 # ONE CONVERSION AT TYPICAL
 sim: build

@@ -26,43 +26,59 @@ picks one of four sub-segments. Five comparators do the work of fourteen.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 7a5da03
-on 24 December 2026 at 19:13 UTC. In signoff/varlin.toml the comparator bank
-is extracted from its drawn layout (capacitance only) and every other analog
-block is its schematic: kit transistors, resistors and capacitors with
-estimated wire loads between the blocks. The control runs in co-simulation,
-except in the two current rows, where it is the synthesized stdcell netlist on
-the kit's transistors. The last column says which rows saw the extracted bank.
+Every figure below comes from one `.ci/run` in a clean clone of commit @COMMIT@
+on 25 December 2026. In signoff/varlin.toml the comparator bank is extracted
+from its drawn layout (capacitance only) and every other analog block is its
+schematic: kit transistors, resistors and capacitors with estimated wire loads
+between the blocks. The control runs in co-simulation in the conversion,
+latency, codes and kickback benches. In the wake, pd and current benches it is
+the routed netlist of both control blocks from the stock OpenROAD flow, with
+their fill, on the kit's stdcell transistors behind the hand-written power
+switch. The datasheet, doc/datasheet.md, gives the same figures with their
+conditions.
 
-| Row | Limit | Result | Worst at | Status | Bank |
+| Row | Limit | Result | Worst at | Status | Source |
 |---|---|---|---|---|---|
-| convert_typical, 17 temperatures at typical | at most 2 C | 0.625 C | every temperature | met | extracted |
-| temperature_error, 17 temperatures, every corner | at most 2 C | 0.625 C | every run | met | extracted |
-| latency, end of sample to code | at most 1000 ns | 875 ns | slow | met | extracted |
-| wake, pd release to the first valid code | at most 2000 ns | 1147 ns | every corner | met | extracted |
-| offset_sigma, 30 samples at vcm 0.07 and 0.40 V, tt, slow and fast | at most 3 mV | 2.32 mV | fast, 0.07 V | met | extracted |
-| pd_current, clock running | at most 1 uA | 0.974 uA | fast | met | extracted |
-| supply_current, 1 MS/s | at most 50 uA | 35.2 uA | tt | met | extracted |
-| sub_ladder_load | at most 0.1 C | 0.070 C | fast | met | none in the bench |
-| segment_codes, codes 56 to 63 from their centres | 0 LSB | 0 LSB | tt | met | extracted |
-| kickback, on vhold, S4 and r1..r3 at each strobe | at most 0.5 mV | 2.79 mV | fast | missed, pending | extracted |
-| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | 0.295 mV | tt, 80 C | met | extracted |
-| systematic_offset, worst of the five at nominal | at most 0.5 mV | 0.156 mV | tt, 0.40 V | met | extracted |
-| hold_tau | at most 16 ns | 12.6 ns | slow | met | extracted, as load |
-| hold_pedestal | at most 0.5 mV | 0.293 mV | slow | met | extracted, as load |
-| hold_droop | at most 0.2 mV | 0.161 mV | slow | met | extracted, as load |
+| convert_typical, 17 temperatures at typical | at most 2 C | @CONVERT@ C | every temperature | met | extracted bank |
+| temperature_error, 17 temperatures, every corner | at most 2 C | @TEMP_ERR@ C | every run | met | extracted bank |
+| latency, end of sample to code | at most 1000 ns | @LATENCY@ ns | slow | met | extracted bank |
+| wake, pd release to the first valid code | at most 2000 ns | @WAKE@ ns | @WAKE_AT@ | met | extracted bank, routed control |
+| offset_sigma, 30 samples at vcm 0.07 and 0.40 V, tt, slow and fast | at most 3 mV | @OFFSET@ mV | fast, 0.07 V | met | extracted bank |
+| pd_current, clock running | at most 1 uA | @PD@ uA | fast | met | extracted bank, routed control |
+| supply_current, 1 MS/s | at most 50 uA | @SUPPLY@ uA | tt | met | extracted bank, routed control |
+| model_agreement, 17 temperatures | at most 1 LSB | @MODEL_DIFF@ LSB | tt | met | model against the extracted bank |
+| duty_cycled_current, 1 kS/s (stretch) | at most 1 uA | @DUTY@ uA | tt | met | model |
+| missing_codes, 30 mismatch samples (stretch) | none | @MISSING@ | @MISSING_AT@ | missed, gates nothing | model |
+| logic_bench | no failure | @LOGIC_FAIL@ | | met | control RTL around the model |
+| logic_reset | no unknown output | @LOGIC_RESET@ | | met | control RTL |
+| flow_routing | no violation | @ROUTE@ | | met | stock OpenROAD flow |
+| flow_setup, slow and fast Liberty, 5 % derate | at least 0 ns | @SETUP@ ns | | met | stock OpenROAD flow |
+| flow_hold, slow and fast Liberty, 5 % derate | at least 0 ns | @HOLD@ ns | | met | stock OpenROAD flow |
+| sub_ladder_load | at most 0.1 C | @SUBLOAD@ C | fast | met | schematic |
+| segment_codes, codes 56 to 63 from their centres | 0 LSB | @SEGCODES@ LSB | tt | met | extracted bank |
+| kickback, on vhold, S4 and r1..r3 at each strobe | at most 0.5 mV | @KICK@ mV | fast | missed, pending | extracted bank |
+| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | @RESIDUAL@ mV | | met | extracted bank |
+| systematic_offset, worst of the five at nominal | at most 0.5 mV | @SYSTEMATIC@ mV | | met | extracted bank |
+| rail_lead, switched rail up before awake rises | at least 0 ns | @RAIL_LEAD@ ns | @RAIL_AT@ | met | routed control |
+| hold_tau | at most 16 ns | @TAU@ ns | slow | met | extracted bank as load |
+| hold_pedestal | at most 0.5 mV | @PEDESTAL@ mV | | met | extracted bank as load |
+| hold_droop | at most 0.2 mV | @DROOP@ mV | | met | extracted bank as load |
 
 The same run's signoff/varlin_bank.toml, on the drawn bank alone, ends SIGNOFF
 PASS: zero DRC errors, an LVS match, extraction, an area of 11430 um2, the
 planted layout fault caught by LVS, and a decision time at slow with 1 mV of
-overdrive at 0.40 V of 9.43 ns against 10 ns (the bank's own row, extracted). `make layout-rules`
-found no marker of our own LU.b and wide-metal rules.
+overdrive at 0.40 V of @DECISION@ ns against 10 ns (the bank's own row,
+extracted). `make layout-rules` found no marker of our own LU.b and wide-metal
+rules. The three circuit faults (a sub-ladder unit, two crossed segment selects
+in the multiplexer, which the model does not see) and the logic fault (the code
+register loaded without done) are caught by their rows.
 
-The model, the control's Icarus bench and its OpenROAD flow are not built yet,
-so model_agreement, logic_bench, logic_reset and the three flow rows are on
-the pending list, and the two stretch rows (duty_cycled_current and
-missing_codes) are printed as not measured. The verdict of signoff/varlin.toml
-is SIGNOFF OPEN.
+The kickback row is missed and stays on the pending list with its figure, its
+split and the eight recorded attempts in the design notes. The stretch row
+missing_codes reads @MISSING@ in the worst of 30 mismatch samples: with an
+offset sigma of about 2 mV against an LSB of 3.5 to 4.5 mV near the ends of
+the range, a few samples lose codes. The verdict of signoff/varlin.toml is
+SIGNOFF OPEN.
 
 ## Use
 
@@ -71,17 +87,19 @@ Two commands cover the usual work:
 | Command | What it does |
 |---|---|
 | `make sim` | builds the control and converts one temperature (TSENSE=25 by default) at typical |
-| `make test` | builds everything from source, runs the Python tests, the control's self-check and our own layout rules, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make test` | builds everything from source (ladders, co-simulation library, both control blocks through the stock OpenROAD flow, the model, the bank's GDS), runs the Python tests and our own layout rules, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make flow` | takes varlin_control and varlin_sequencer through the stock flow in build/flow/ and writes their routed netlists as SPICE |
 | `make layout` | writes the comparator bank's GDS to build/layout/ |
 | `make crossings` | runs the shortest bench of each block, the conversion and the latency at four crossings of the specification's ranges, outside CI |
-| `make plots` | redraws the layout picture in doc/plots/ |
+| `make plots` | redraws the layout picture, the transfer and error curves and the wake-up diagram in doc/plots/ from the runs of the last `make test` |
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failure is on the pending list in signoff/pending. The other tools
 are ngspice 45 with the IHP SG13G2 kit under PDK_ROOT, Verilator, Yosys with
-read_slang, Icarus Verilog, KLayout, Magic and Netgen (which signoff runs for
-the bank's DRC, extraction and LVS), Python 3.11 and pytest.
+read_slang, OpenROAD-flow-scripts under FLOW_HOME with its ihp-sg13g2 platform,
+Icarus Verilog, KLayout, Magic and Netgen (which signoff runs for the bank's
+DRC, extraction and LVS), Python 3.11 and pytest.
 
 ## Pins
 
@@ -100,11 +118,13 @@ the bank's DRC, extraction and LVS), Python 3.11 and pytest.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: varlin_sample_hold, varlin_break_ladder and varlin_sub_ladder (generated by scripts/ladder.py), varlin_mux_tree, varlin_comparator and varlin_comparator_bank, the core and the two tops |
+| spice/ | one block a file: varlin_sample_hold, varlin_break_ladder and varlin_sub_ladder (generated by scripts/ladder.py), varlin_mux_tree, varlin_comparator and varlin_comparator_bank, varlin_power_switch, the core and the two tops |
 | layout/ | varlin_comparator_bank.py, the KLayout script that draws the bank from the kit's PCells, our own LU.b and wide-metal rules in rules/, the plot script and the make rules |
-| rtl/ | the control in SystemVerilog, its co-simulation wrapper and the make rules that build both views |
+| rtl/ | the control in SystemVerilog (varlin_control, always on, and varlin_sequencer, switched, joined by varlin_logic), its co-simulation wrapper and the make rules of the co-simulation library |
+| flow/ | flow.py, which runs the stock OpenROAD flow on each control block and reports its figures, the blocks' settings and constraints, and the make rules |
+| model/ | the real-number model (varlin_bridge, varlin_analog, varlin_model and its testbench), the model bench model_bench.py with its decks, and the transfer plots |
 | benches/ | one ngspice deck a bench |
-| scripts/ | ladder.py and its parameters, gates_to_spice.py, and crossings.toml, the configuration of the crossing runs |
+| scripts/ | ladder.py and its parameters, gates_to_spice.py, plot_wake.py, and crossings.toml, the configuration of the crossing runs |
 | signoff/ | varlin.toml (the whole circuit), varlin_bank.toml (the drawn bank alone), the locked limits and the pending list |
-| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design_review.rst, notes.md and plots/ with the layout picture |
+| tests/ | pytest tests, the control's Icarus testbench and reset test in logic/, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet.md, design_review.rst, notes.md and plots/ |

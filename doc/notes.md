@@ -269,11 +269,61 @@ area. The row stays on the pending list with its figure.
   the virtual ground to ground. The schematic puts the sequencer's NMOS bodies
   on the virtual ground, which assumes the kit's isolation box (nBuLay under an
   NWell ring) around the sequencer.
+  The footer was therefore replaced by a PMOS header, below.
 - **read_slang flattens by default**, so the sequencer vanished in synthesis.
-  The flow uses `read_slang --keep-hierarchy` and `synth` without `-flatten`.
+  The first yosys script used `read_slang --keep-hierarchy`. The stock flow now
+  builds each block on its own.
 - **The code register's inputs came from the gated domain** and would float in
   power-down. Its enable is an isolated `load`, and its data come from the
   isolated selects.
+
+## Power switch and the stock flow
+The sequencer is its own block in the stock OpenROAD flow, on the switched
+rail vdd_seq behind varlin_power_switch. The figures below come from scratch
+decks and single bench runs at one corner (signoff sim), with the routed
+netlists of the run named.
+
+- **A 40 um header alone drooped 79 mV** under the sequencer's clock edges at
+  slow (1.13 mA peaks) and leaked 189 nA at fast. A 16 um header with 15 pF of
+  cap_cmim on the rail droops 27 mV, leaks 77 nA and brings the rail up 14 ns
+  after sleep falls at slow. An NMOS clamp holds the rail at ground in
+  power-down, because the 15 pF would otherwise keep it up for microseconds
+  and leave the sequencer's state and leakage undefined.
+- **The pd bench read 1.043 uA at fast** with the first routed netlists. The
+  always-on block alone drew 764 nA with clk running and 615 nA with clk
+  stopped (scratch leakage deck). Synthesis had mapped the clock stop to a NOR
+  with an inverted clock input, whose inverter toggled with clk in power-down.
+  The RTL now places the kit's AND by hand under SYNTHESIS, and the always-on
+  block's clock tree is built of buf_1 instead of buf_4 (three buffers for
+  eight flops). The always-on block fell to 675 nA and then 551 nA, and the pd
+  bench to 0.838 uA at fast.
+- **The platform's power grid needs a core about 60 um wide** for its TopMetal1
+  and TopMetal2 straps (PDN-0185). The sequencer is placed at 40 % utilization
+  and the always-on block at 20 %, down from 15 % for both, which shrank the
+  two dies from 34700 to 21100 um2. pd read 0.837 uA at fast afterwards.
+- **The supply current at 1 MS/s rose from 35.2 to 45.2 uA** (current bench,
+  tt). The stock flow keeps the select and code registers as plain enabled
+  flops, where the first yosys script gated their clock, and hold repair put
+  42 delay cells on the sequencer's outputs toward the code register, which
+  must change at least 0.85 ns after the sequencer's clock pin. The shares
+  were not split out.
+- **The gate-level wake found no operating point at slow** (gmin and source
+  stepping and the transient fallback all failed) with the switched rail down
+  in reset. A shunt of 1 TOhm on every node, 1 pA a volt, lets it converge.
+- **Tolerance of the gate-level and conversion runs.** The pd deck at fast gave
+  0.83805 uA at reltol=1e-3 and 0.83786 uA at 1e-4, which took 46 % longer.
+  The conversion bench at 1e-3 gave the same code as the clean-clone CI run of
+  commit 7a5da03 at 1e-4 in all 51 runs. The conversion, pd and current decks
+  and the model's conversion transient now run at 1e-3, and the wake deck stays
+  at 1e-4 because a control-only run at 1e-3 stopped with 'timestep too small'
+  on vdd_seq when the header closed.
+
+## Model
+- **The model's first duty-cycle run simulated the whole macro** waking on the
+  routed control, 9 of the model bench's 16 CPU-minutes at tt. The control's
+  charge now comes from its routed netlist alone (4.4 CPU-minutes), the
+  analog core's from the 17 conversions that the bench runs anyway, and the
+  core's power-down current from an operating point.
 
 ## Corners and crossings
 CI runs tt, slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V,

@@ -1,0 +1,167 @@
+# VARLIN datasheet
+
+VARLIN is a 6-bit analog-to-digital converter hard macro for IHP SG13G2 at
+1.2 V. It converts the output of a thermistor half-bridge directly into a code
+that is linear in temperature from 0 to 80 C, at 1.25 C per LSB, so that the
+reading is T = (code + 0.5) x 1.25 C. It converts at 1 MS/s from a 16 MHz clock
+and wakes from power-down to a valid code in 19 clock cycles.
+
+The converter is a two-stage piecewise-linear ADC after "A Compact Design of a
+Two-stage Piecewise Linear ADC Used for Sensor Linearity Improvement"
+(Jovanović and Denić, Measurement Science Review, 2025). Nine break voltages,
+the bridge outputs at 0, 10 .. 80 C, cut the bridge curve into eight segments.
+Comparator C1 picks the half against the 40 C break, a 2-bit flash of three
+comparators picks the segment, C5 splits the segment at its midpoint, and the
+same flash resolves one of four uniform sub-segments. The conversion is
+ratiometric to the reference that feeds the bridge.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V (1.08 to 1.32 V) and ground |
+| vref | input | 0.5 V reference, which also feeds the bridge |
+| vin | input | bridge output, 0.07 to 0.40 V |
+| clk | input | 16 MHz, free-running |
+| rst_n | input | reset, active low, asserted asynchronously and released through a synchronizer |
+| pd | input | power-down, active high, asynchronous to clk |
+| code[5:0] | output | result of the last completed conversion, held in power-down |
+| valid | output | high for one clk cycle when a new code is loaded |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -20 | 27 | 95 | C |
+| vref | | 0.5 | | V |
+| clk frequency | | 16 | | MHz |
+| Bridge | thermistor R25 = 10 kOhm, B = 3950 K, over 5.3 kOhm from vref | | | |
+| vin | 0.07 | | 0.40 | V |
+
+The corners of every figure below are typical (tt, 1.2 V, 27 C), slow (ss
+transistors, worst-case passives, 1.08 V, -20 C) and fast (ff transistors,
+best-case passives, 1.32 V, 95 C). The thermistor's own temperature is a
+separate bench input and spans 0 to 80 C at each corner.
+
+## Electrical characteristics
+
+Every figure comes from `.ci/run` in a clean clone of commit @COMMIT@, unless
+a row names another run. Transistor figures are simulated in ngspice with the
+kit's models. "Extracted" means the comparator bank is extracted from its drawn
+layout (capacitance only), with every other analog block as its schematic and
+estimated wire loads. "Routed" means the control's two blocks are their routed
+netlists from the stock OpenROAD flow, with their fill, on the kit's stdcell
+transistors, behind the hand-written power switch.
+
+| Parameter | Conditions | Value | Limit | Source |
+|---|---|---|---|---|
+| Resolution | | 6 bits, 1.25 C per LSB | | |
+| Temperature error, 17 temperatures from 0 to 80 C | every corner | @TEMP_ERR@ C | at most 2 C | extracted, control in co-simulation |
+| Latency, end of sample to code | slow | @LATENCY@ ns | at most 1000 ns | extracted, control in co-simulation |
+| Wake, pd release to the first valid code | tt / slow / fast | @WAKE_TT@ / @WAKE_SLOW@ / @WAKE_FAST@ ns | at most 2000 ns | extracted, routed |
+| Switched rail up before the synchronizer releases | worst corner | @RAIL_LEAD@ ns | at least 0 ns | extracted, routed |
+| Comparator offset sigma, 30 samples at 0.07 and 0.40 V | worst of tt, slow, fast | @OFFSET@ mV | at most 3 mV | extracted, mismatch |
+| Comparator offset, worst of the five | nominal, every corner | @SYSTEMATIC@ mV | at most 0.5 mV | extracted |
+| Decision time, 1 mV overdrive at 0.40 V | slow | 9.43 ns | at most 10 ns | extracted bank alone |
+| Supply plus reference current at 1 MS/s | tt | @SUPPLY@ uA | at most 50 uA | extracted, routed |
+| Power-down current, clock running | fast | @PD@ uA | at most 1 uA | extracted, routed |
+| Average current at 1 kS/s, duty-cycled | tt | @DUTY@ uA | at most 1 uA (stretch) | model |
+| Missing codes, 1024-point ramp, 30 mismatch samples | tt | @MISSING@ | none (stretch) | model |
+| Model against transistors, 17 temperatures | tt | @MODEL_DIFF@ LSB | at most 1 LSB | model and extracted |
+| Hold tracking time constant | slow | @TAU@ ns | at most 16 ns | schematic, extracted bank as load |
+| Hold pedestal / droop | worst corner | @PEDESTAL@ / @DROOP@ mV | at most 0.5 / 0.2 mV | schematic, extracted bank as load |
+| Kickback on vhold, S4 and r1..r3 | fast | @KICK@ mV | at most 0.5 mV | extracted (missed) |
+
+The kickback row is the project's own and is not met. Its largest kick lands on
+a flash reference just after that reference's own comparator has sampled it,
+and decays long before the reference is sampled again, so the temperature
+error holds with it. The design notes give its split and the attempts.
+
+## Conversion timing
+
+The control counts 16 clock cycles a conversion. The code and valid appear at
+the edge after the fine strobe, 14 cycles (875 ns) after the sample ends.
+
+| Cycles | Step |
+|---|---|
+| 0 to 1 | vin tracked onto the hold capacitor |
+| 2 | C1 strobes against the 40 C break, in the second half of the cycle |
+| 3 | flash references to t1..t3 or t5..t7 |
+| 4 | coarse flash strobe, segment k = 4 C1 + flash count |
+| 5 to 10 | segment ends VL = tk and VU = tk+1 on the sub ladder, flash references to S1..S3 |
+| 11 | C5 strobes against the segment midpoint S4 |
+| 12 to 14 | flash references to S5..S7 if C5 is high |
+| 15 | fine flash strobe |
+| next 0 | code = 8k + 4 C5 + flash count, valid high for one cycle |
+
+While pd is low the macro converts continuously at 1 MS/s. valid is raised
+only for a conversion that ran to its fine strobe, so a code never outlives the
+conversion that made it.
+
+## Power-down and wake-up
+
+pd stops clk at the macro input and clears every control register at once
+except the code register, which keeps the last code. The sequencer's rail
+vdd_seq is switched off by the header and clamped to ground. When pd falls,
+the header closes at once and the rail comes up while the release passes a
+two-flop synchronizer. The first valid code follows 19 clock cycles after
+pd falls, or 18 when pd falls with clk high and the runt edge counts as the
+synchronizer's first.
+
+![Wake from power-down](plots/varlin_wake.png)
+
+| Corner | pd release to first valid code | Rail up before awake |
+|---|---|---|
+| tt | @WAKE_TT@ ns | @LEAD_TT@ ns |
+| slow | @WAKE_SLOW@ ns | @LEAD_SLOW@ ns |
+| fast | @WAKE_FAST@ ns | @LEAD_FAST@ ns |
+
+For duty-cycled use the loop lowers pd, takes code at the first valid and
+raises pd again.
+
+## Transfer curve
+
+![Code against temperature](plots/model_transfer.png)
+
+![Temperature error](plots/model_error.png)
+
+The 17 test temperatures lie on code boundaries, so a code within one LSB of
+ideal reads an error of 0.625 C.
+
+## Current
+
+| Condition | Value | Source |
+|---|---|---|
+| 1 MS/s, tt, vdd and vref together | @SUPPLY@ uA | extracted, routed |
+| 1 kS/s duty-cycled, tt | @DUTY@ uA | model, with parameters from block simulations at tt |
+| Power-down, fast (ff, 1.32 V, 95 C), clk running | @PD@ uA | extracted, routed |
+
+The break ladder draws about 20 uA from vref while the macro converts, and
+its ground switch opens in power-down.
+
+## Layout
+
+![Comparator bank](plots/varlin_comparator_bank.png)
+
+| Block | Area | Source |
+|---|---|---|
+| varlin_comparator_bank, drawn with KLayout from the kit's PCells | 11430 um2 | DRC clean, LVS match |
+| varlin_control, always-on | 9976 um2 die, 56 cells and 257 fill cells | stock OpenROAD flow, 20 % utilization |
+| varlin_sequencer, switched | 11159 um2 die, 157 cells and 230 fill cells | stock OpenROAD flow, 40 % utilization |
+
+The sample-and-hold, the ladders, the multiplexers, the power switch and the
+macro's top level are not drawn yet. The power switch's 15 pF of cap_cmim
+alone takes about 10000 um2 of MIM, which can lie over the logic.
+
+## Departures from the specification
+
+- The multiplexer's switches are NMOS alone, not transmission gates. Its
+  inputs never exceed 0.41 V, where a PMOS switch has no gate drive at slow
+  and only leaks at fast.
+- The flash outputs are counted rather than priority-encoded, so a bubble
+  costs one LSB at most.
+- The break ladder's power-down switch is an NMOS at its ground end rather
+  than a header. A PMOS header sourced from the 0.5 V reference would have
+  0.5 V of gate drive, be barely on at slow and cold, and drop a voltage that
+  is not ratiometric.
