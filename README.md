@@ -69,9 +69,12 @@ PASS: zero DRC errors, an LVS match, extraction, an area of 11430 um2, the
 planted layout fault caught by LVS, and a decision time at slow with 1 mV of
 overdrive at 0.40 V of @DECISION@ ns against 10 ns (the bank's own row,
 extracted). `make layout-rules` found no marker of our own LU.b and wide-metal
-rules. The three circuit faults (a sub-ladder unit, two crossed segment selects
-in the multiplexer, which the model does not see) and the logic fault (the code
-register loaded without done) are caught by their rows.
+rules. The planted faults are caught: in signoff/varlin.toml the sub ladder
+given its unit resistance as its total (row sub_ladder_load), two crossed
+segment selects in the multiplexer, which the model's parameters do not see
+(row model_agreement), and the code register loaded without done (row
+logic_bench), and in signoff/varlin_bank.toml two swapped flash references
+(LVS).
 
 The kickback row is missed and stays on the pending list with its figure, its
 split and the eight recorded attempts in the design notes. The stretch row
