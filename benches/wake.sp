@@ -17,9 +17,10 @@ vpowerdown pd_source 0 pwl(0 {vdd} 175n {vdd} 175.2n 0)
 * MACRO
 xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varlin
 
-* At slow the operating point with the switched rail down found no solution until every
-* node got a shunt to ground. At 1 TOhm each carries 1 pA a volt.
-.options rshunt=1e12
+* At slow the operating point with the switched rail down finds no solution unless every
+* node has a shunt to ground. At 100 GOhm each carries 10 pA a volt, which moves the hold
+* node by 4 uV in a microsecond. 1 TOhm was enough for the first routed netlists only.
+.options rshunt=1e11
 .tran 0.1n 1400n 0 1n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(pd) v(clk)
 + v(xdut.vdd_seq) v(xdut.awake) v(xdut.sample) v(xdut.strobe_c1) v(xdut.strobe_c5) v(xdut.strobe_f)
