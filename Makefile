@@ -55,11 +55,15 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed whatever the verdict, so a failing run still shows what is open.
+# Six simulations run at a time. With eight, the offset bench's 186 runs summed to 63 minutes
+# beside the gate-level runs, against 46 minutes before those existed, so runs slowed each other.
+SIGNOFF_JOBS ?= 6
+
 signoff: build
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
+	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -11,6 +11,9 @@ vtemperature temperature 0 pwl(0 0 700n 0 720n {code_temp(target)})
 vtarget target_value 0 {target}
 .save v(target_value)
 
+* Default tolerance, as in the conversion bench, where reltol=1e-4 gave the same code at
+* all 17 temperatures and three corners.
+.options reltol=1e-3
 .include benches/two_conversions.inc
 
 .control

@@ -9,10 +9,10 @@ VARLIN wake from power-down to the first valid code
 * THERMISTOR AND POWER-DOWN
 * The macro leaves reset in power-down, with code 0 in its register, which is also the
 * code of 0 C. The thermistor moves to the centre of code 59 while the macro sleeps,
-* and pd falls at 175 ns with clk high, so the clock stop passes a runt first edge.
+* and pd falls at 115 ns with clk high, so the clock stop passes a runt first edge.
 * The first valid code after the release must be 59.
-vtemperature temperature 0 pwl(0 0 120n 0 140n {code_temp(59)})
-vpowerdown pd_source 0 pwl(0 {vdd} 175n {vdd} 175.2n 0)
+vtemperature temperature 0 pwl(0 0 102n 0 110n {code_temp(59)})
+vpowerdown pd_source 0 pwl(0 {vdd} 115n {vdd} 115.2n 0)
 
 * MACRO
 xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varlin
@@ -21,7 +21,7 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 * node has a shunt to ground. At 100 GOhm each carries 10 pA a volt, which moves the hold
 * node by 4 uV in a microsecond. 1 TOhm was enough for the first routed netlists only.
 .options rshunt=1e11
-.tran 0.1n 1400n 0 1n
+.tran 0.1n 1320n 0 1n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(pd) v(clk)
 + v(xdut.vdd_seq) v(xdut.awake) v(xdut.sample) v(xdut.strobe_c1) v(xdut.strobe_c5) v(xdut.strobe_f)
 

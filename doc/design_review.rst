@@ -204,9 +204,17 @@ design and the test or run that exercises its failing case. The findings cite
        sources instead of resetting, and limits its step to 0.5 ns, which
        halved its time a sample, and it bisects all five comparators in one
        run. The conversion, latency and wake transients take steps of up to
-       1 ns.
-     - The CPU time that CI prints beside its wall time: 145 CPU-minutes in
-       the clean-clone run of commit 7a5da03, against 3 CPU-hours.
+       1 ns. The conversion, codes, latency, pd and current decks and the
+       model's conversion transient run at ngspice's default tolerance,
+       which gave the same codes in all 51 conversion runs. The current
+       bench averages one conversion, the wake bench converts once after
+       release, the model's mismatch samples run no transistor conversion,
+       and its currents come from the control's routed netlist alone and the
+       conversions it runs anyway. signoff runs six simulations at a time.
+     - The CPU time that CI prints beside its wall time: @CPU@ CPU-minutes
+       in the clean-clone run of commit @COMMIT@, against 3 CPU-hours. The
+       run of commit 0148ba1 with eight at a time and without the last cuts
+       took 188 CPU-minutes.
    * - L6
      - The kickback windows end before the input switches close again, so a
        dump onto vhold at reset would not show, and droop is measured with

@@ -13,8 +13,8 @@ def wake(tmp_path, code_after, valids=4, **timeline):
 
 def test_known_wake(tmp_path):
     found = wake(tmp_path, 59)
-    # released at 175 ns, first valid at 1280 ns
-    assert found["wake_ns"][0] == pytest.approx(1105.0, abs=0.5)
+    # released at 115 ns, first valid at 1280 ns
+    assert found["wake_ns"][0] == pytest.approx(1165.0, abs=0.5)
     assert found["rail_lead_ns"][0] == pytest.approx(60.0, abs=1.0)
 
 
