@@ -211,8 +211,8 @@ design and the test or run that exercises its failing case. The findings cite
        release, the model's mismatch samples run no transistor conversion,
        and its currents come from the control's routed netlist alone and the
        conversions it runs anyway. signoff runs six simulations at a time.
-     - The CPU time that CI prints beside its wall time: @CPU@ CPU-minutes
-       in the clean-clone run of commit @COMMIT@, against 3 CPU-hours. The
+     - The CPU time that CI prints beside its wall time: 156.5 CPU-minutes
+       in the clean-clone run of commit d4dac88, against 3 CPU-hours. The
        run of commit 0148ba1 with eight at a time and without the last cuts
        took 188 CPU-minutes.
    * - L6

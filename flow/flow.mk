@@ -19,6 +19,9 @@ FLOW_PORTS_varlin_sequencer := clk_run awake c1 c5 f1 f2 f3 \
 # ROUTED BLOCKS AS SPICE
 flow: $(FLOW_WORK)/varlin_control.spice $(FLOW_WORK)/varlin_sequencer.spice
 
+# The timing reports are the flow bench's input, so make must keep them.
+.PRECIOUS: $(FLOW_WORK)/%/timing_fast.rpt
+
 $(FLOW_WORK)/%/timing_fast.rpt: rtl/%.sv flow/%/config.mk flow/%/constraint.sdc $(FLOW_SETTINGS)
 	$(PYTHON) flow/flow.py run $* --cores $(FLOW_JOBS)
 

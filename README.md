@@ -26,7 +26,7 @@ picks one of four sub-segments. Five comparators do the work of fourteen.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit @COMMIT@
+Every figure below comes from one `.ci/run` in a clean clone of commit d4dac88
 on 25 December 2026. In signoff/varlin.toml the comparator bank is extracted
 from its drawn layout (capacitance only) and every other analog block is its
 schematic: kit transistors, resistors and capacitors with estimated wire loads
@@ -39,35 +39,35 @@ conditions.
 
 | Row | Limit | Result | Worst at | Status | Source |
 |---|---|---|---|---|---|
-| convert_typical, 17 temperatures at typical | at most 2 C | @CONVERT@ C | every temperature | met | extracted bank |
-| temperature_error, 17 temperatures, every corner | at most 2 C | @TEMP_ERR@ C | every run | met | extracted bank |
-| latency, end of sample to code | at most 1000 ns | @LATENCY@ ns | slow | met | extracted bank |
-| wake, pd release to the first valid code | at most 2000 ns | @WAKE@ ns | @WAKE_AT@ | met | extracted bank, routed control |
-| offset_sigma, 30 samples at vcm 0.07 and 0.40 V, tt, slow and fast | at most 3 mV | @OFFSET@ mV | fast, 0.07 V | met | extracted bank |
-| pd_current, clock running | at most 1 uA | @PD@ uA | fast | met | extracted bank, routed control |
-| supply_current, 1 MS/s | at most 50 uA | @SUPPLY@ uA | tt | met | extracted bank, routed control |
-| model_agreement, 17 temperatures | at most 1 LSB | @MODEL_DIFF@ LSB | tt | met | model against the extracted bank |
-| duty_cycled_current, 1 kS/s (stretch) | at most 1 uA | @DUTY@ uA | tt | met | model |
-| missing_codes, 30 mismatch samples (stretch) | none | @MISSING@ | @MISSING_AT@ | missed, gates nothing | model |
-| logic_bench | no failure | @LOGIC_FAIL@ | | met | control RTL around the model |
-| logic_reset | no unknown output | @LOGIC_RESET@ | | met | control RTL |
-| flow_routing | no violation | @ROUTE@ | | met | stock OpenROAD flow |
-| flow_setup, slow and fast Liberty, 5 % derate | at least 0 ns | @SETUP@ ns | | met | stock OpenROAD flow |
-| flow_hold, slow and fast Liberty, 5 % derate | at least 0 ns | @HOLD@ ns | | met | stock OpenROAD flow |
-| sub_ladder_load | at most 0.1 C | @SUBLOAD@ C | fast | met | schematic |
-| segment_codes, codes 56 to 63 from their centres | 0 LSB | @SEGCODES@ LSB | tt | met | extracted bank |
-| kickback, on vhold, S4 and r1..r3 at each strobe | at most 0.5 mV | @KICK@ mV | fast | missed, pending | extracted bank |
-| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | @RESIDUAL@ mV | | met | extracted bank |
-| systematic_offset, worst of the five at nominal | at most 0.5 mV | @SYSTEMATIC@ mV | | met | extracted bank |
-| rail_lead, switched rail up before awake rises | at least 0 ns | @RAIL_LEAD@ ns | @RAIL_AT@ | met | routed control |
-| hold_tau | at most 16 ns | @TAU@ ns | slow | met | extracted bank as load |
-| hold_pedestal | at most 0.5 mV | @PEDESTAL@ mV | | met | extracted bank as load |
-| hold_droop | at most 0.2 mV | @DROOP@ mV | | met | extracted bank as load |
+| convert_typical, 17 temperatures at typical | at most 2 C | 0.625 C | every temperature | met | extracted bank |
+| temperature_error, 17 temperatures, every corner | at most 2 C | 0.625 C | every run | met | extracted bank |
+| latency, end of sample to code | at most 1000 ns | 875.1 ns | slow | met | extracted bank |
+| wake, pd release to the first valid code | at most 2000 ns | 1105.3 ns | slow | met | extracted bank, routed control |
+| offset_sigma, 30 samples at vcm 0.07 and 0.40 V, tt, slow and fast | at most 3 mV | 2.32 mV | fast, 0.07 V | met | extracted bank |
+| pd_current, clock running | at most 1 uA | 0.837 uA | fast | met | extracted bank, routed control |
+| supply_current, 1 MS/s | at most 50 uA | 45.2 uA | tt | met | extracted bank, routed control |
+| model_agreement, 17 temperatures | at most 1 LSB | 0 LSB | tt | met | model against the extracted bank |
+| duty_cycled_current, 1 kS/s (stretch) | at most 1 uA | 0.08 uA | tt | met | model |
+| missing_codes, 30 mismatch samples (stretch) | none | 6 | 7 of 30 samples lose codes | missed, gates nothing | model |
+| logic_bench | no failure | 0 | | met | control RTL around the model |
+| logic_reset | no unknown output | 0 | | met | control RTL |
+| flow_routing | no violation | 0 | | met | stock OpenROAD flow |
+| flow_setup, slow and fast Liberty, 5 % derate | at least 0 ns | 2.64 ns | | met | stock OpenROAD flow |
+| flow_hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.0553 ns | | met | stock OpenROAD flow |
+| sub_ladder_load | at most 0.1 C | 0.0703 C | fast | met | schematic |
+| segment_codes, codes 56 to 63 from their centres | 0 LSB | 0 LSB | tt | met | extracted bank |
+| kickback, on vhold, S4 and r1..r3 at each strobe | at most 0.5 mV | 2.79 mV | fast | missed, pending | extracted bank |
+| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | 0.295 mV | | met | extracted bank |
+| systematic_offset, worst of the five at nominal | at most 0.5 mV | 0.156 mV | | met | extracted bank |
+| rail_lead, switched rail up before awake rises | at least 0 ns | 27.2 ns | slow | met | routed control |
+| hold_tau | at most 16 ns | 12.6 ns | slow | met | extracted bank as load |
+| hold_pedestal | at most 0.5 mV | 0.293 mV | | met | extracted bank as load |
+| hold_droop | at most 0.2 mV | 0.161 mV | | met | extracted bank as load |
 
 The same run's signoff/varlin_bank.toml, on the drawn bank alone, ends SIGNOFF
 PASS: zero DRC errors, an LVS match, extraction, an area of 11430 um2, the
 planted layout fault caught by LVS, and a decision time at slow with 1 mV of
-overdrive at 0.40 V of @DECISION@ ns against 10 ns (the bank's own row,
+overdrive at 0.40 V of 9.43 ns against 10 ns (the bank's own row,
 extracted). `make layout-rules` found no marker of our own LU.b and wide-metal
 rules. The planted faults are caught: in signoff/varlin.toml the sub ladder
 given its unit resistance as its total (row sub_ladder_load), two crossed
@@ -78,7 +78,7 @@ logic_bench), and in signoff/varlin_bank.toml two swapped flash references
 
 The kickback row is missed and stays on the pending list with its figure, its
 split and the eight recorded attempts in the design notes. The stretch row
-missing_codes reads @MISSING@ in the worst of 30 mismatch samples: with an
+missing_codes reads 6 in the worst of 30 mismatch samples: with an
 offset sigma of about 2 mV against an LSB of 3.5 to 4.5 mV near the ends of
 the range, a few samples lose codes. The verdict of signoff/varlin.toml is
 SIGNOFF OPEN.

@@ -46,32 +46,33 @@ separate bench input and spans 0 to 80 C at each corner.
 
 ## Electrical characteristics
 
-Every figure comes from `.ci/run` in a clean clone of commit @COMMIT@, unless
+Every figure comes from `.ci/run` in a clean clone of commit d4dac88, unless
 a row names another run. Transistor figures are simulated in ngspice with the
 kit's models. "Extracted" means the comparator bank is extracted from its drawn
 layout (capacitance only), with every other analog block as its schematic and
 estimated wire loads. "Routed" means the control's two blocks are their routed
 netlists from the stock OpenROAD flow, with their fill, on the kit's stdcell
-transistors, behind the hand-written power switch.
+transistors, behind the hand-written power switch. The transfer, error and
+wake-up plots were drawn by `make plots` from the runs of that same CI run.
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
 | Resolution | | 6 bits, 1.25 C per LSB | | |
-| Temperature error, 17 temperatures from 0 to 80 C | every corner | @TEMP_ERR@ C | at most 2 C | extracted, control in co-simulation |
-| Latency, end of sample to code | slow | @LATENCY@ ns | at most 1000 ns | extracted, control in co-simulation |
-| Wake, pd release to the first valid code | tt / slow / fast | @WAKE_TT@ / @WAKE_SLOW@ / @WAKE_FAST@ ns | at most 2000 ns | extracted, routed |
-| Switched rail up before the synchronizer releases | worst corner | @RAIL_LEAD@ ns | at least 0 ns | extracted, routed |
-| Comparator offset sigma, 30 samples at 0.07 and 0.40 V | worst of tt, slow, fast | @OFFSET@ mV | at most 3 mV | extracted, mismatch |
-| Comparator offset, worst of the five | nominal, every corner | @SYSTEMATIC@ mV | at most 0.5 mV | extracted |
+| Temperature error, 17 temperatures from 0 to 80 C | every corner | 0.625 C | at most 2 C | extracted, control in co-simulation |
+| Latency, end of sample to code | slow | 875.1 ns | at most 1000 ns | extracted, control in co-simulation |
+| Wake, pd release to the first valid code | tt / slow / fast | 1104.8 / 1105.3 / 1104.6 ns | at most 2000 ns | extracted, routed |
+| Switched rail up before the synchronizer releases | worst corner | 27.2 ns | at least 0 ns | extracted, routed |
+| Comparator offset sigma, 30 samples at 0.07 and 0.40 V | worst of tt, slow, fast | 2.32 mV | at most 3 mV | extracted, mismatch |
+| Comparator offset, worst of the five | nominal, every corner | 0.156 mV | at most 0.5 mV | extracted |
 | Decision time, 1 mV overdrive at 0.40 V | slow | 9.43 ns | at most 10 ns | extracted bank alone |
-| Supply plus reference current at 1 MS/s | tt | @SUPPLY@ uA | at most 50 uA | extracted, routed |
-| Power-down current, clock running | fast | @PD@ uA | at most 1 uA | extracted, routed |
-| Average current at 1 kS/s, duty-cycled | tt | @DUTY@ uA | at most 1 uA (stretch) | model |
-| Missing codes, 1024-point ramp, 30 mismatch samples | tt | @MISSING@ | none (stretch) | model |
-| Model against transistors, 17 temperatures | tt | @MODEL_DIFF@ LSB | at most 1 LSB | model and extracted |
-| Hold tracking time constant | slow | @TAU@ ns | at most 16 ns | schematic, extracted bank as load |
-| Hold pedestal / droop | worst corner | @PEDESTAL@ / @DROOP@ mV | at most 0.5 / 0.2 mV | schematic, extracted bank as load |
-| Kickback on vhold, S4 and r1..r3 | fast | @KICK@ mV | at most 0.5 mV | extracted (missed) |
+| Supply plus reference current at 1 MS/s | tt | 45.2 uA | at most 50 uA | extracted, routed |
+| Power-down current, clock running | fast | 0.837 uA | at most 1 uA | extracted, routed |
+| Average current at 1 kS/s, duty-cycled | tt | 0.08 uA | at most 1 uA (stretch) | model |
+| Missing codes, 1024-point ramp, 30 mismatch samples | tt | 6 | none (stretch) | model |
+| Model against transistors, 17 temperatures | tt | 0 LSB | at most 1 LSB | model and extracted |
+| Hold tracking time constant | slow | 12.6 ns | at most 16 ns | schematic, extracted bank as load |
+| Hold pedestal / droop | worst corner | 0.293 / 0.161 mV | at most 0.5 / 0.2 mV | schematic, extracted bank as load |
+| Kickback on vhold, S4 and r1..r3 | fast | 2.79 mV | at most 0.5 mV | extracted (missed) |
 
 The kickback row is the project's own and is not met. Its largest kick lands on
 a flash reference just after that reference's own comparator has sampled it,
@@ -113,12 +114,14 @@ synchronizer's first.
 
 | Corner | pd release to first valid code | Rail up before awake |
 |---|---|---|
-| tt | @WAKE_TT@ ns | @LEAD_TT@ ns |
-| slow | @WAKE_SLOW@ ns | @LEAD_SLOW@ ns |
-| fast | @WAKE_FAST@ ns | @LEAD_FAST@ ns |
+| tt | 1104.8 ns | 32.4 ns |
+| slow | 1105.3 ns | 27.2 ns |
+| fast | 1104.6 ns | 35.2 ns |
 
-For duty-cycled use the loop lowers pd, takes code at the first valid and
-raises pd again.
+The benches release pd with clk high, which gives the runt edge. Counted in
+clock periods, the first valid code comes within 19 periods (1.19 us) of pd
+falling in either clock phase. For duty-cycled use the loop lowers pd, takes
+code at the first valid and raises pd again.
 
 ## Transfer curve
 
@@ -133,9 +136,9 @@ ideal reads an error of 0.625 C.
 
 | Condition | Value | Source |
 |---|---|---|
-| 1 MS/s, tt, vdd and vref together | @SUPPLY@ uA | extracted, routed |
-| 1 kS/s duty-cycled, tt | @DUTY@ uA | model, with parameters from block simulations at tt |
-| Power-down, fast (ff, 1.32 V, 95 C), clk running | @PD@ uA | extracted, routed |
+| 1 MS/s, tt, vdd and vref together | 45.2 uA | extracted, routed |
+| 1 kS/s duty-cycled, tt | 0.08 uA | model, with parameters from block simulations at tt |
+| Power-down, fast (ff, 1.32 V, 95 C), clk running | 0.837 uA | extracted, routed |
 
 The break ladder draws about 20 uA from vref while the macro converts, and
 its ground switch opens in power-down.

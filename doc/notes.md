@@ -318,6 +318,11 @@ netlists of the run named.
   at 1e-4 because a control-only run at 1e-3 stopped with 'timestep too small'
   on vdd_seq when the header closed.
 
+- **make deleted the flow's timing reports** at the end of the clean-clone run
+  of commit d4dac88, as intermediate files of the pattern rules, although the
+  flow bench reads them. A second `make test` in the same tree would have
+  failed there. They are kept as precious now.
+
 ## Model
 - **The model's first duty-cycle run simulated the whole macro** waking on the
   routed control, 9 of the model bench's 16 CPU-minutes at tt. The control's
@@ -380,31 +385,42 @@ holds no comparator.
   fired.
 
 ## CI time
-The whole `.ci/run` in a clean clone of commit 7a5da03 with an empty HOME, on
-24 December 2026 at 19:13 UTC on 8 cores, took 2011 s of wall time and 145
-CPU-minutes (bash `times`, user and system of everything it ran), inside the
-3 CPU-hours that CI allows, so that a 2-core machine needs about 73 minutes.
-The CPU time of each bench below is the sum over its runs of the time from
-writing each run's deck to the last write of its log, while eight ran side by
-side. The earlier figures come from the run logs of the clean-clone run before
-the bank was drawn.
+The whole `.ci/run` in a clean clone of commit d4dac88 with an empty HOME, on
+25 December 2026 on 8 cores, took 2240 s of wall time and 156.5 CPU-minutes
+(bash `times`, user and system of everything it ran), inside the 3 CPU-hours
+that CI allows, so that a 2-core machine needs about 78 minutes. The
+minutes of each bench below are the sum over its runs of the time from writing
+each run's deck to the last write of its log, while six ran side by side, so
+they are wall time and only approximate CPU time.
 
-| Bench | Runs before | CPU-minutes before | Runs now | CPU-minutes now |
+| Bench | Runs | Minutes, commit 7a5da03 | Minutes, commit 0148ba1 | Minutes, commit d4dac88 |
 |---|---|---|---|---|
-| conversion | | 53 | 51 | 47 |
-| offset | 60 | 22 | 186 | 47 |
-| current | 1 | 19 | 1 | 19 |
-| pd | 1 | 8 | 1 | 8 |
-| codes | 8 | 9 | 8 | 7 |
-| kickback, wake, latency, sample_hold, loading | | about 9 | 19 | 14 |
-| whole CI | | 120 | | 145 |
+| codes | 8 | 7 | 8 | 4 |
+| conversion | 51 | 47 | 40 | 30 |
+| current | 1 | 19 | 9 | 7 |
+| flow | 1 | none | 0 | 0 |
+| kickback | 9 |  | 9 | 7 |
+| latency | 1 |  | 2 | 1 |
+| loading | 3 |  | 0 | 0 |
+| logic | 1 | none | 0 | 0 |
+| model | 31 | none | 27 | 19 |
+| offset | 186 | 47 | 63 | 44 |
+| pd | 1 | 8 | 8 | 7 |
+| sample_hold | 3 |  | 0 | 1 |
+| wake | 3 |  | 22 | 23 |
+| whole CI, CPU-minutes | | 145 | 188 | 156.5 |
 
-The offset bench now takes 9 bisection steps over +-16 mV instead of 11, so
-its last step is 31 uV. It alters its sources instead of resetting the
-circuit, and limits its step to 0.5 ns after the decision. It bisects all five comparators in each run,
-so the systematic-offset row costs no runs of its own beyond its six nominal
-ones. Alone on the machine a sample took 16.4 s before and 8.5 s after, and
-F1's offset moved by at most 39 uV over the same 30 samples at fast and
-0.07 V. The row grew from 60 to 180 runs, so it still doubled. The conversion
-runs gained 11 % from their 1 ns step, with the extracted bank in place, and
-where the rest of their time goes was not split out.
+The run of commit 7a5da03 had the co-simulated wake and the yosys netlist in
+the pd and current benches, and no model, logic or flow bench. Its kickback,
+wake, latency, sample_hold and loading benches took 14 minutes together. The run of
+commit 0148ba1 ran eight simulations at a time and failed at the gate-level
+wake at slow, whose operating point found no solution with the final
+placement. The conversion, codes, latency, pd and current decks now run at
+ngspice's default tolerance, the wake converts once after release, and signoff
+runs six simulations at a time.
+
+The offset bench takes 9 bisection steps over +-16 mV, so its last step is
+31 uV. It alters its sources instead of resetting the circuit, and limits its
+step to 0.5 ns after the decision. It bisects all five comparators in each
+run, so the systematic-offset row costs no runs of its own beyond its six
+nominal ones. Alone on the machine a sample takes about 8.5 s.
