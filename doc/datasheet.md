@@ -68,7 +68,7 @@ wake-up plots were drawn by `make plots` from the runs of that same CI run.
 | Supply plus reference current at 1 MS/s | tt | 45.2 uA | at most 50 uA | extracted, routed |
 | Power-down current, clock running | fast | 0.837 uA | at most 1 uA | extracted, routed |
 | Average current at 1 kS/s, duty-cycled | tt | 0.08 uA | at most 1 uA (stretch) | model |
-| Missing codes, 1024-point ramp, 30 mismatch samples | tt | 6 | none (stretch) | model |
+| Missing codes, 1024-point ramp, 30 mismatch samples | tt | 6 in the worst sample, codes lost in 7 of 30 | none (stretch, missed) | model |
 | Model against transistors, 17 temperatures | tt | 0 LSB | at most 1 LSB | model and extracted |
 | Hold tracking time constant | slow | 12.6 ns | at most 16 ns | schematic, extracted bank as load |
 | Hold pedestal / droop | worst corner | 0.293 / 0.161 mV | at most 0.5 / 0.2 mV | schematic, extracted bank as load |
