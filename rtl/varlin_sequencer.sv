@@ -54,7 +54,7 @@ module varlin_sequencer (
             sample    <= next_cycle == 4'd0 || next_cycle == 4'd1;
             c1_cycle  <= next_cycle == 4'd2;
             strobe_c5 <= next_cycle == 4'd11;
-            strobe_f  <= next_cycle == 4'd4 || next_cycle == 4'd15;
+            strobe_f  <= next_cycle == 4'd5 || next_cycle == 4'd15;
             done      <= next_cycle == 4'd15;
             valid     <= load;
         end
@@ -74,6 +74,8 @@ module varlin_sequencer (
 
     // REFERENCE SELECTS
     // Comparator outputs are taken at the edge that ends their strobe cycle.
+    // The coarse references get two cycles before the coarse strobe, because they
+    // step by up to 0.3 V onto three sampled nodes and one cycle left 1.5 mV at slow.
     // The selects change at four edges only, so synthesis gates their clock.
     logic [2:0] segment;
     assign segment = {fsel[1], flash_count};
@@ -89,7 +91,7 @@ module varlin_sequencer (
                     seg  <= 8'h00;
                 end
                 4'd3:  fsel <= {2'b00, c1, ~c1};
-                4'd5: begin
+                4'd6: begin
                     fsel <= 4'b0100;
                     seg  <= 8'h01 << segment;
                 end

@@ -137,15 +137,15 @@ module varlin_logic_bench;
     // input must choose.
     task automatic check_cycle(int cycle);
         logic [3:0] phase = {sample, strobe_c1, strobe_c5, strobe_f};
-        logic [3:0] want = {cycle <= 1, 1'b0, cycle == 11, cycle == 4 || cycle == 15};
+        logic [3:0] want = {cycle <= 1, 1'b0, cycle == 11, cycle == 5 || cycle == 15};
         logic [3:0] want_fsel;
         logic [7:0] want_seg;
 
         if (cycle <= 2)       want_fsel = 4'b0000;
-        else if (cycle <= 4)  want_fsel = record_c1 ? 4'b0010 : 4'b0001;
+        else if (cycle <= 5)  want_fsel = record_c1 ? 4'b0010 : 4'b0001;
         else if (cycle <= 11) want_fsel = 4'b0100;
         else                  want_fsel = record_c5 ? 4'b1000 : 4'b0100;
-        want_seg = cycle <= 4 ? 8'h00 : 8'h01 << record_segment;
+        want_seg = cycle <= 5 ? 8'h00 : 8'h01 << record_segment;
 
         if (phase !== want || ladder_en !== 1'b1)
             fail($sformatf("cycle %0d drives sample, strobes %b and ladder_en %b, expected %b and 1",
