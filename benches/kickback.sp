@@ -18,6 +18,14 @@ xcontrol clk rst_n pd c1 c5 f1 f2 f3 sample ladder_en strobe_c1 strobe_c5 strobe
 + seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
 + code0 code1 code2 code3 code4 code5 valid vdd 0 varlin_control_cosim
 
+* RESET STATE
+* After reset every switch onto vhold, the segment ends and the flash references is open,
+* so those nodes float. At slow their leakage is too small for gmin stepping to find an
+* operating point, so they start from their discharged state. The latches then settle
+* to one state or the other and are written at their first strobe.
+.ic v(xcore.vhold)=0 v(xcore.vl)=0 v(xcore.vu)=0 v(xcore.r1)=0 v(xcore.r2)=0 v(xcore.r3)=0
+.ic v(xcore.s1)=0 v(xcore.s2)=0 v(xcore.s3)=0 v(xcore.s4)=0 v(xcore.s5)=0 v(xcore.s6)=0 v(xcore.s7)=0
+
 .tran 0.05n 1300n 0 0.25n
 .save v(strobe_c1) v(strobe_c5) v(strobe_f) v(sample) v(vdd)
 + v(xcore.vhold) v(xcore.s4) v(xcore.r1) v(xcore.r2) v(xcore.r3)
