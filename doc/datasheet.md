@@ -153,9 +153,12 @@ its ground switch opens in power-down.
 | varlin_control, always-on | 9976 um2 die, 56 cells and 257 fill cells | stock OpenROAD flow, 20 % utilization |
 | varlin_sequencer, switched | 11159 um2 die, 157 cells and 230 fill cells | stock OpenROAD flow, 40 % utilization |
 
-The sample-and-hold, the ladders, the multiplexers, the power switch and the
-macro's top level are not drawn yet. The power switch's 15 pF of cap_cmim
-alone takes about 10000 um2 of MIM, which can lie over the logic.
+Only the comparator bank and the two control blocks are drawn. The
+sample-and-hold, the ladders, the multiplexers, the power switch and the
+macro's top level are schematics, so their areas are not given. The power
+switch's 15 pF of cap_cmim needs about 10000 um2 of MIM at 1.5 fF/um2. MIM
+lies between Metal5 and TopMetal1, where the control blocks' routing and power
+straps run, so its place in the macro is not settled.
 
 ## Departures from the specification
 
