@@ -26,8 +26,9 @@ sample-hold:
 	$(SIGNOFF) sim signoff/varlin.toml sample_hold --corner tt
 
 # CROSSINGS
-# The shortest bench of each block, the conversion at 0, 40 and 80 C and the latency, once at
-# each crossing of the specification's ranges beyond the three corners that CI runs. Not in CI.
+# The shortest bench of each block, the conversion at 0, 40 and 80 C, the step at each inner break
+# and the latency, once at each crossing of the specification's ranges beyond the three corners
+# that CI runs. Not in CI.
 CROSSINGS := fast_hot_low,slow_hot_high,fast_passives_slow,slow_passives_fast
 CROSSING_JOBS ?= 4
 
@@ -37,6 +38,7 @@ crossings: build
 	done
 	$(SIGNOFF) sim scripts/crossings.toml offset --corner $(CROSSINGS) --samples 0 --at vcm=0.07,0.4 -j $(CROSSING_JOBS) --out build/crossings/offset
 	$(SIGNOFF) sim scripts/crossings.toml conversion --corner $(CROSSINGS) --at tsense=0,40,80 -j $(CROSSING_JOBS) --out build/crossings/conversion
+	$(SIGNOFF) sim scripts/crossings.toml step --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings/step
 
 # PLOTS
 # The datasheet's curves are drawn from the runs that make test leaves in build/signoff,
