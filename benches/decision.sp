@@ -10,20 +10,26 @@ vsupply vdd 0 {vdd}
 
 * INPUTS
 * The hold side is the 1 pF hold capacitor behind the bridge resistance, and each reference sits
-* behind the resistance of its tap. The hold source steps 10 ns after a strobe, when every input
-* switch is open, and has 90 ns to settle before the next one, about 12 time constants of the
-* hold side with the bank's sampling capacitors. A longer period did not move the figure.
+* behind the source of the converter: t4 behind the break ladder's 6.25 kOhm, s4 behind the sub
+* ladder's centre tap with both segment ends (66 kOhm), and r1..r3 behind the highest taps that
+* the fine flash selects (62.4, 51.3 and 62.4 kOhm) and a lone NMOS of the flash reference mux.
+* The hold source steps 10 ns after a strobe, when every input switch is open, and has 90 ns to
+* settle before the next one, about 12 time constants of the hold side with the bank's sampling
+* capacitors. A longer period did not move the figure.
 vhold_source hold_source 0 pwl(0 {vcm - overdrive} 15n {vcm - overdrive} 15.2n {vcm + overdrive}
 + {period + 15n} {vcm + overdrive} {period + 15.2n} {vcm - overdrive})
 rhold hold_source vhold 4.6k
 chold vhold 0 1p
 
 vref_source ref_source 0 {vcm}
-rr1 ref_source r1 170k
-rr2 ref_source r2 170k
-rr3 ref_source r3 170k
-rs4 ref_source s4 62k
-rt4 ref_source t4 3k
+rr1 ref_source tap_r1 62.4k
+rr2 ref_source tap_r2 51.3k
+rr3 ref_source tap_r3 62.4k
+xmux_r1 tap_r1 vdd r1 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmux_r2 tap_r2 vdd r2 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmux_r3 tap_r3 vdd r3 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+rs4 ref_source s4 66k
+rt4 ref_source t4 6.25k
 ctap_r1 r1 0 40f
 ctap_r2 r2 0 40f
 ctap_r3 r3 0 40f
