@@ -11,11 +11,14 @@ VARLIN comparator offsets at one input common mode, by bisection of each referen
 vsupply vdd 0 {vdd}
 
 * INPUTS
-* The hold side is the 1 pF hold capacitor behind the bridge resistance, and each reference sits
-* behind the resistance of its tap. vhold carries the trial offset of F1, so F1 is measured as in
-* the converter, with its tap still and the hold side moving. Each other reference carries the
-* difference between F1's trial and its own. A planted source adds to the offset of its own
-* comparator with its own sign.
+* The hold side is the 1 pF hold capacitor behind the bridge resistance. t4 sits behind the
+* break ladder's 6.25 kOhm and s4 behind the sub ladder's centre tap with both segment ends
+* (66 kOhm). r1..r3 sit behind the highest taps that the fine flash selects (s5, s6 and s3,
+* 62.4, 51.3 and 62.4 kOhm with the segment ends) and a lone NMOS of the flash reference mux.
+* vhold carries the trial offset of F1, so F1 is measured as in the converter, with its tap
+* still and the hold side moving. Each other reference carries the difference between F1's
+* trial and its own. A planted source adds to the offset of its own comparator with its own
+* sign.
 vhold_source hold_source 0 {vcm}
 rhold hold_source vhold 4.6k
 chold vhold 0 1p
@@ -31,11 +34,14 @@ vsearch_c5 searched_c5 planted_c5 0
 vsearch_f1 searched_f1 planted_f1 0
 vsearch_f2 searched_f2 planted_f2 0
 vsearch_f3 searched_f3 planted_f3 0
-rt4 searched_c1 t4 3k
-rs4 searched_c5 s4 62k
-rr1 searched_f1 r1 170k
-rr2 searched_f2 r2 170k
-rr3 searched_f3 r3 170k
+rt4 searched_c1 t4 6.25k
+rs4 searched_c5 s4 66k
+rr1 searched_f1 tap_r1 62.4k
+rr2 searched_f2 tap_r2 51.3k
+rr3 searched_f3 tap_r3 62.4k
+xmux_r1 tap_r1 vdd r1 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmux_r2 tap_r2 vdd r2 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmux_r3 tap_r3 vdd r3 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 ctap_s4 s4 0 40f
 ctap_r1 r1 0 40f
 ctap_r2 r2 0 40f
@@ -56,8 +62,14 @@ xstrobe_2 strobe_mid strobe vdd 0 strobe_inverter
 * All five comparators fire on the one strobe, so each step decides every search at once.
 xbank vhold t4 s4 r1 r2 r3 strobe strobe strobe c1 c5 f1 f2 f3 vdd 0 varlin_comparator_bank
 
-.ic v(xbank.xf1.held)=0 v(xbank.xf2.held)=0 v(xbank.xf3.held)=0
-.ic v(xbank.xc1.held)=0 v(xbank.xc5.held)=0
+* LATCH STATE
+* The latches start from held_start, the decision that the previous conversion left.
+.param held_start = 0
+.ic v(xbank.xf1.held)={held_start*vdd} v(xbank.xf2.held)={held_start*vdd} v(xbank.xf3.held)={held_start*vdd}
+.ic v(xbank.xc1.held)={held_start*vdd} v(xbank.xc5.held)={held_start*vdd}
+
+* The operating point always needs gmin stepping here, so the direct attempt is skipped.
+.options noopiter
 
 .csparam supply = {vdd}
 .csparam level = {vcm}
@@ -69,23 +81,53 @@ save v(xbank.xf1.decide_p) v(xbank.xf1.decide_n) v(f1)
 save v(xbank.xf2.decide_p) v(xbank.xf2.decide_n) v(f2)
 save v(xbank.xf3.decide_p) v(xbank.xf3.decide_n) v(f3)
 
+* SEARCH
+* Steps 0 to 7 bisect each threshold over +-16 mV with the latches holding a low decision. Steps
+* 8 and 9 decide at the two ends of that last interval with the latches holding a high decision.
+* A comparator without hysteresis decides low at the lower end and high at the upper one, and
+* then both thresholds lie in the one interval. A comparator that crosses an end is searched on
+* over the 1 mV beyond it, first one interval out, because hysteresis is usually that small, then
+* by bisection, and a larger hysteresis gives no result. Every step decides all five comparators
+* from a fresh operating point. A comparator whose latch has not decided by the end, or whose
+* output disagrees with its latch, gives no result. Steps of up to 0.5 ns after the decision
+* moved no offset by more than the last step of the search.
+let window = 1e-3
+let interval = 32e-3 / 2^8
 foreach name c1 c5 f1 f2 f3
   let low_{$name} = -16e-3
   let high_{$name} = 16e-3
   let failed_{$name} = 0
+  let outside_{$name} = 0
 end
 
-* BISECTION
-* Every step decides all five searches from a fresh operating point. A comparator whose latch has
-* not decided by the end, or whose output disagrees with its latch, gives no result. Steps of up
-* to 0.5 ns after the decision moved no offset by more than the last step of the search.
 let step = 0
-while step < 9
-  let trial_f1 = (low_f1 + high_f1) / 2
+let searching = 1
+while searching
+  if step = 8
+    alterparam held_start = 1
+    reset
+  end
+  foreach name c1 c5 f1 f2 f3
+    if step < 8
+      let trial_{$name} = (low_{$name} + high_{$name}) / 2
+    end
+    if step = 8
+      let trial_{$name} = low_{$name}
+    end
+    if step = 9
+      let trial_{$name} = high_{$name}
+    end
+    if step = 10
+      let trial_{$name} = first_{$name}
+    end
+    if step > 10
+      let trial_{$name} = (low_after_high_{$name} + high_after_high_{$name}) / 2
+    end
+  end
   let hold_level = level + trial_f1
   alter vhold_source dc = $&hold_level
   foreach name c1 c5 f1 f2 f3
-    let search = trial_f1 - (low_{$name} + high_{$name}) / 2
+    let search = trial_f1 - trial_{$name}
     alter vsearch_{$name} dc = $&search
   end
   tran 100p 20n 0 0.5n
@@ -109,40 +151,103 @@ while step < 9
     if (split gt 0) ne (output gt supply / 2)
       let failed_{$name} = 1
     end
-    let middle = (low_{$name} + high_{$name}) / 2
-    if split gt 0
-      let high_{$name} = middle
-    else
-      let low_{$name} = middle
+    let high_decision = split gt 0
+    if step < 8
+      if high_decision
+        let high_{$name} = trial_{$name}
+      else
+        let low_{$name} = trial_{$name}
+      end
+    end
+    if step = 8
+      let high_at_low_{$name} = high_decision
+    end
+    if step = 9
+      let high_at_low = high_at_low_{$name}
+      let low_at_high = 1 - high_decision
+      if high_at_low and low_at_high
+        let failed_{$name} = 1
+      end
+      let low_after_high_{$name} = low_{$name}
+      let high_after_high_{$name} = high_{$name}
+      let first_{$name} = (low_{$name} + high_{$name}) / 2
+      let outside_{$name} = high_at_low or low_at_high
+      if high_at_low
+        let low_after_high_{$name} = low_{$name} - window
+        let high_after_high_{$name} = low_{$name}
+        let first_{$name} = low_{$name} - interval
+      end
+      if low_at_high
+        let low_after_high_{$name} = high_{$name}
+        let high_after_high_{$name} = high_{$name} + window
+        let first_{$name} = high_{$name} + interval
+      end
+    end
+    let moved = 0
+    if step > 9
+      let moved = outside_{$name}
+    end
+    if moved
+      if high_decision
+        let high_after_high_{$name} = trial_{$name}
+      else
+        let low_after_high_{$name} = trial_{$name}
+      end
     end
   end
   destroy {$run}
-  let step = step + 1
-end
 
-* RESULTS
-* A result against either end of the range means the offset lies outside it. systematic_mv is the
-* largest magnitude of the five, so it needs all five.
-let found = 0
-let systematic_mv = 0
-foreach name c1 c5 f1 f2 f3
-  let offset = 1000 * (low_{$name} + high_{$name}) / 2
-  let usable = (failed_{$name} eq 0) and (abs(offset) lt 15.9)
-  if usable
-    echo "offset_{$name}_mv = $&offset"
-    let found = found + 1
-    if abs(offset) gt systematic_mv
-      let systematic_mv = abs(offset)
+  let step = step + 1
+  if step > 9
+    let searching = 0
+    foreach name c1 c5 f1 f2 f3
+      let wide = outside_{$name} and (high_after_high_{$name} - low_after_high_{$name} gt 1.01 * interval)
+      if wide
+        let searching = 1
+      end
     end
   end
 end
 
-let offset = 1000 * (low_f1 + high_f1) / 2
-if (failed_f1 eq 0) and (abs(offset) lt 15.9)
+* RESULTS
+* A threshold against an end of its range means that it lies beyond it. A comparator's offset is
+* the centre of its two thresholds. systematic_mv is the largest threshold magnitude of the five
+* after either decision, so it needs all five.
+let found = 0
+let systematic_mv = 0
+let hysteresis_mv = 0
+let reach = 1000 * window - 0.05
+foreach name c1 c5 f1 f2 f3
+  let after_low = 1000 * (low_{$name} + high_{$name}) / 2
+  let after_high = 1000 * (low_after_high_{$name} + high_after_high_{$name}) / 2
+  let usable = (failed_{$name} eq 0) and (abs(after_low) lt 15.9)
+  let usable = usable and (abs(after_high - after_low) lt reach)
+  let usable_{$name} = usable
+  if usable
+    let offset = (after_low + after_high) / 2
+    echo "offset_{$name}_mv = $&offset"
+    echo "offset_{$name}_after_low_mv = $&after_low"
+    echo "offset_{$name}_after_high_mv = $&after_high"
+    let found = found + 1
+    if abs(after_low) gt systematic_mv
+      let systematic_mv = abs(after_low)
+    end
+    if abs(after_high) gt systematic_mv
+      let systematic_mv = abs(after_high)
+    end
+    if abs(after_high - after_low) gt hysteresis_mv
+      let hysteresis_mv = abs(after_high - after_low)
+    end
+  end
+end
+
+if usable_f1
+  let offset = 1000 * (low_f1 + high_f1 + low_after_high_f1 + high_after_high_f1) / 4
   echo "offset_mv = $&offset"
 end
 if found = 5
   echo "systematic_mv = $&systematic_mv"
+  echo "hysteresis_mv = $&hysteresis_mv"
 end
 .endc
 
