@@ -27,7 +27,8 @@ $(FLOW_WORK)/%/timing_fast.rpt: rtl/%.sv flow/%/config.mk flow/%/constraint.sdc 
 
 $(FLOW_WORK)/%.spice: $(FLOW_WORK)/%/timing_fast.rpt scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $(FLOW_WORK)/$*/results/ihp-sg13g2/$*/base/6_final.v \
-	  --def $(FLOW_WORK)/$*/results/ihp-sg13g2/$*/base/6_final.def --cells $(FLOW_CELLS) \
+	  --def $(FLOW_WORK)/$*/results/ihp-sg13g2/$*/base/6_final.def \
+	  --spef $(FLOW_WORK)/$*/results/ihp-sg13g2/$*/base/6_final.spef --cells $(FLOW_CELLS) \
 	  --name $* --ports "$(FLOW_PORTS_$*)" -o $@
 
 # FIGURES

@@ -19,6 +19,8 @@ SUPPLY_PINS = ("VDD", "VSS")
 OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "GCLK", "L_HI", "L_LO")
 COMPONENTS = re.compile(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", re.S | re.M)
 COMPONENT = re.compile(r"^-\s+(\S+)\s+([A-Za-z_]\w*)\s[^;]*;$", re.S)
+CAPACITANCE_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 class NetlistError(Exception):
     pass
@@ -221,13 +223,17 @@ def order_of_writing(modules, top):
     return order
 
 
-def subcircuit(module, name, order, supplies, cells, modules, names, physical=()):
+def subcircuit(module, name, order, supplies, cells, modules, names, physical=(), wires=None):
     power, ground = supplies
     bits = port_bits(module)
     root = resolve_aliases(module, bits)
 
+    connected = set(order) - {power, ground}
+
     def node(net):
-        return root(bit_name(net, module.ports))
+        found = root(bit_name(net, module.ports))
+        connected.add(found)
+        return found
 
     lines = [f".subckt {name} " + " ".join(order)]
     for kind, instance, pins in module.instances:
@@ -268,8 +274,74 @@ def subcircuit(module, name, order, supplies, cells, modules, names, physical=()
     for instance, kind in physical:
         instance_node = re.sub(r"\W", "_", instance)
         lines.append(f"x{instance_node} {power} {ground} {kind}")
+
+    if wires is not None:
+        lines += wire_capacitors(wires, connected, node, ground)
     lines.append(f".ends {name}")
     return lines
+
+
+def wire_capacitors(wires, connected, node, ground):
+    """One capacitor to ground a net, of the net's total capacitance in the SPEF."""
+    nodes = set(connected)
+    lumped = {}
+    for net, farads in wires.items():
+        target = node(net)
+        if target not in nodes:
+            raise NetlistError(f"the SPEF has net {net}, which the netlist does not connect")
+        lumped[target] = lumped.get(target, 0.0) + farads
+    missing = sorted(nodes - set(lumped))
+    if missing:
+        raise NetlistError(f"the SPEF has no capacitance for nets {missing[:5]}")
+    lines = ["* wire capacitance from the SPEF, each net's total lumped to ground"]
+    for target, farads in lumped.items():
+        lines.append(f"cwire_{target} {target} {ground} {farads * 1e15:.6g}f")
+    return lines
+
+
+def read_spef(text, design):
+    """Total capacitance in farads of each net of a SPEF, by its netlist name."""
+    unit = re.search(rf"^\*C_UNIT\s+({NUMBER})\s+(\w+)\s*$", text, re.M)
+    if not unit:
+        raise NetlistError("the SPEF has no *C_UNIT line")
+    if unit[2].upper() not in CAPACITANCE_UNITS:
+        raise NetlistError(f"the SPEF's capacitance unit {unit[2]} is not FF, PF, NF or UF")
+    scale = float(unit[1]) * CAPACITANCE_UNITS[unit[2].upper()]
+
+    name = re.search(r'^\*DESIGN\s+"?([^"\s]+)"?\s*$', text, re.M)
+    if not name or name[1] != design:
+        raise NetlistError(f"the SPEF is not of design {design}")
+
+    names = {}
+    mapping = re.search(r"^\*NAME_MAP\s*$(.*?)^(?=\*(?!\d))", text, re.M | re.S)
+    for line in (mapping[1].splitlines() if mapping else []):
+        if not line.strip():
+            continue
+        entry = re.fullmatch(r"\s*(\*\d+)\s+(\S+)\s*", line)
+        if not entry:
+            raise NetlistError(f"cannot read the SPEF name map line '{line.strip()[:80]}'")
+        names[entry[1]] = entry[2]
+
+    wires = {}
+    starts = re.findall(r"^\*D_NET\b.*$", text, re.M)
+    if not starts:
+        raise NetlistError("the SPEF has no *D_NET section")
+    for line in starts:
+        entry = re.fullmatch(rf"\*D_NET\s+(\S+)\s+({NUMBER})\s*", line)
+        if not entry:
+            raise NetlistError(f"cannot read the SPEF line '{line[:80]}'")
+        net = names.get(entry[1], entry[1])
+        if net.startswith("*"):
+            raise NetlistError(f"the SPEF's net {net} is not in its name map")
+        net = re.sub(r"\\(.)", r"\1", net)
+        if net in wires:
+            raise NetlistError(f"the SPEF gives net {net} twice")
+        wires[net] = float(entry[2]) * scale
+        if wires[net] < 0:
+            raise NetlistError(f"the SPEF gives net {net} a negative capacitance")
+    if len(starts) != len(re.findall(r"^\*END\s*$", text, re.M)):
+        raise NetlistError("the SPEF's *D_NET and *END lines do not pair")
+    return wires
 
 
 def read_physical(text, module, cells):
@@ -302,7 +374,7 @@ def read_physical(text, module, cells):
     return physical
 
 
-def convert(text, cells, name, order, supplies, library, layout=None):
+def convert(text, cells, name, order, supplies, library, layout=None, parasitics=None):
     modules, top = parse(text, cells)
     power, ground = supplies
     bits = port_bits(modules[top])
@@ -310,14 +382,17 @@ def convert(text, cells, name, order, supplies, library, layout=None):
     extra = sorted(set(order) - set(bits) - {power, ground})
     if missing or extra:
         raise NetlistError(f"port list differs from module {plain_name(top)}: missing {missing}, not in module {extra}")
-    if layout is not None and len(modules) > 1:
-        raise NetlistError("a DEF goes with a flat netlist only")
+    if (layout is not None or parasitics is not None) and len(modules) > 1:
+        raise NetlistError("a DEF or SPEF goes with a flat netlist only")
     physical = read_physical(layout, modules[top], cells) if layout is not None else []
+    wires = read_spef(parasitics, plain_name(top)) if parasitics is not None else None
 
     names = {module: f"{plain_name(module)}_gates" for module in modules}
     names[top] = name
 
     source = "the routed netlist and DEF" if layout is not None else "the gate netlist"
+    if wires is not None:
+        source = source.replace(" and ", ", ") + " and SPEF"
     lines = [
         f"* Generated by scripts/gates_to_spice.py from {source} of {plain_name(top)}. Do not edit.",
         f".include {library}",
@@ -326,7 +401,7 @@ def convert(text, cells, name, order, supplies, library, layout=None):
         pins = order if module == top else port_bits(modules[module]) + [power, ground]
         lines.append("")
         lines += subcircuit(modules[module], names[module], pins, supplies, cells, modules, names,
-                            physical if module == top else ())
+                            physical if module == top else (), wires if module == top else None)
     lines.append("")
     return "\n".join(lines)
 
@@ -338,6 +413,7 @@ def main(argv=None):
     parser.add_argument("--name", required=True, help="name of the subcircuit to write for the top module")
     parser.add_argument("--ports", required=True, help="port order, bus bits as seg0, supplies last")
     parser.add_argument("--def", dest="layout", help="DEF of the routed block, for its fill and other physical-only cells")
+    parser.add_argument("--spef", help="parasitics of the routed block, for each net's wire capacitance")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
 
@@ -346,8 +422,9 @@ def main(argv=None):
         if len(order) < 2:
             raise NetlistError("the port list needs the supply and ground at its end")
         layout = Path(args.layout).read_text() if args.layout else None
+        parasitics = Path(args.spef).read_text() if args.spef else None
         text = convert(Path(args.netlist).read_text(), read_cells(args.cells), args.name, order,
-                       (order[-2], order[-1]), Path(args.cells).resolve(), layout)
+                       (order[-2], order[-1]), Path(args.cells).resolve(), layout, parasitics)
     except (NetlistError, OSError) as error:
         sys.exit(f"gates_to_spice: {error}")
     Path(args.output).write_text(text)
