@@ -17,13 +17,18 @@ FLOW_PORTS_varlin_sequencer := clk_run awake c1 c5 f1 f2 f3 \
 .PHONY: flow flow-report
 
 # ROUTED BLOCKS AS SPICE
-flow: $(FLOW_WORK)/varlin_control.spice $(FLOW_WORK)/varlin_sequencer.spice
+flow: $(FLOW_WORK)/varlin_control.spice $(FLOW_WORK)/varlin_sequencer.spice $(FLOW_WORK)/joined/timing_fast.rpt
 
 # The timing reports are the flow bench's input, so make must keep them.
 .PRECIOUS: $(FLOW_WORK)/%/timing_fast.rpt
 
 $(FLOW_WORK)/%/timing_fast.rpt: rtl/%.sv flow/%/config.mk flow/%/constraint.sdc $(FLOW_SETTINGS)
 	$(PYTHON) flow/flow.py run $* --cores $(FLOW_JOBS)
+
+# BLOCKS JOINED
+$(FLOW_WORK)/joined/timing_fast.rpt: $(FLOW_WORK)/varlin_control/timing_fast.rpt \
+  $(FLOW_WORK)/varlin_sequencer/timing_fast.rpt flow/varlin_logic.sdc flow/flow.py
+	$(PYTHON) flow/flow.py join
 
 $(FLOW_WORK)/%.spice: $(FLOW_WORK)/%/timing_fast.rpt scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $(FLOW_WORK)/$*/results/ihp-sg13g2/$*/base/6_final.v \

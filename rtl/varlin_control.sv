@@ -66,17 +66,26 @@ module varlin_control (
     // Every output of the switched domain falls low or floats while its rail is down
     // and passes an AND with awake, which is low whenever pd or rst_n is. With its
     // other input low the AND draws no crowbar current from a floating input.
-    logic load;
+    // Synthesis gets the kit's AND by hand, because it folds an AND whose awake
+    // already sits in a register's enable and lets logic read the floating net.
+    // Nothing else in this block may read a gated_* net.
+    localparam int SWITCHED = 19;
 
-    assign sample    = gated_sample & awake;
-    assign ladder_en = gated_ladder_en & awake;
-    assign strobe_c1 = gated_strobe_c1 & awake;
-    assign strobe_c5 = gated_strobe_c5 & awake;
-    assign strobe_f  = gated_strobe_f & awake;
-    assign seg       = gated_seg & {8{awake}};
-    assign fsel      = gated_fsel & {4{awake}};
-    assign valid     = gated_valid & awake;
-    assign load      = gated_load & awake;
+    logic [SWITCHED-1:0] switched, isolated;
+    logic                load;
+
+    assign switched = {gated_sample, gated_ladder_en, gated_strobe_c1, gated_strobe_c5, gated_strobe_f,
+                       gated_seg, gated_fsel, gated_valid, gated_load};
+
+`ifdef SYNTHESIS
+    for (genvar bit_index = 0; bit_index < SWITCHED; bit_index++) begin : isolation
+        sg13g2_and2_1 gate (.A(switched[bit_index]), .B(awake), .X(isolated[bit_index]));
+    end
+`else
+    assign isolated = switched & {SWITCHED{awake}};
+`endif
+
+    assign {sample, ladder_en, strobe_c1, strobe_c5, strobe_f, seg, fsel, valid, load} = isolated;
 
     // CODE REGISTER
     // Loaded only behind done, so a code never outlives its conversion. It keeps its

@@ -11,8 +11,18 @@ SCRIPT = ROOT / "flow" / "flow.py"
 BLOCKS = ("varlin_control", "varlin_sequencer")
 
 
-def work_folder(tmp_path, timing, route=None, layout=True):
-    """timing maps (block, corner) to a case report, route a block to a case route log."""
+JOINED = {"slow": "flow_joined_slow.rpt", "fast": "flow_joined_fast.rpt"}
+
+
+def work_folder(tmp_path, timing, route=None, layout=True, joined=None, control="flow_control_isolated.v"):
+    """timing maps (block, corner) to a case report, route a block to a case route log,
+    joined a corner to the text of its joined report, control is the always-on netlist."""
+    folder = tmp_path / "joined"
+    folder.mkdir(parents=True)
+    for corner, case in JOINED.items():
+        text = (joined or {}).get(corner, (CASES / case).read_text())
+        if text is not None:
+            (folder / f"timing_{corner}.rpt").write_text(text)
     for block in BLOCKS:
         folder = tmp_path / block
         results = folder / "results" / "ihp-sg13g2" / block / "base"
@@ -21,6 +31,8 @@ def work_folder(tmp_path, timing, route=None, layout=True):
         logs.mkdir(parents=True)
         if layout:
             (results / "6_final.odb").write_bytes(b"")
+        if block == "varlin_control" and control is not None:
+            (results / "6_final.v").write_text(control if "\n" in control else (CASES / control).read_text())
         route_case = (route or {}).get(block, "flow_route_clean.json")
         if route_case is not None:
             shutil.copy(CASES / route_case, logs / "5_2_route.json")
@@ -32,7 +44,8 @@ def work_folder(tmp_path, timing, route=None, layout=True):
 
 
 def report(work, *extra):
-    result = subprocess.run([sys.executable, SCRIPT, "report", "--work", work, *extra],
+    result = subprocess.run([sys.executable, SCRIPT, "report", "--work", work,
+                             "--cells", CASES / "flow_cells.spice", *extra],
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():
@@ -44,7 +57,14 @@ def report(work, *extra):
 def test_known_reports(tmp_path):
     result, figures = report(work_folder(tmp_path, {("varlin_sequencer", "fast"): "flow_timing_tight.rpt"}))
     assert result.returncode == 0, result.stderr
-    assert figures == {"route_violations": 0, "setup_slack_ns": 2.5866, "hold_slack_ns": 0.0578}
+    assert figures == {
+        "route_violations": 0, "setup_slack_ns": 2.5866, "hold_slack_ns": 0.0578, "unisolated_inputs": 0,
+        "clk_to_code_max_ns": 0.9509, "clk_to_code_min_ns": 0.3431,
+        "clk_to_valid_max_ns": 1.7733, "clk_to_valid_min_ns": 0.5388,
+        "rst_n_recovery_slack_ns": 49.8544, "rst_n_removal_slack_ns": 0.5484,
+        "pd_to_sleep_max_ns": 0.3952, "pd_to_sleep_min_ns": 0.104,
+        "pd_to_reset_max_ns": 1.6299, "pd_to_reset_min_ns": 0.0445,
+    }
 
 
 @pytest.mark.parametrize("tight", [("varlin_control", "slow"), ("varlin_control", "fast"),
@@ -97,3 +117,100 @@ def test_netlist_must_be_read(tmp_path):
     assert "subcircuit" in result.stderr
     result, figures = report(work, "--netlist", CASES / "gates_cells.spice")
     assert result.returncode == 0, result.stderr
+
+
+# JOINED BLOCKS
+def joined_text(corner, old, new):
+    text = (CASES / JOINED[corner]).read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+def test_corners_swapped_give_the_same_pin_figures(tmp_path):
+    swapped = {"slow": (CASES / JOINED["fast"]).read_text(), "fast": (CASES / JOINED["slow"]).read_text()}
+    result, figures = report(work_folder(tmp_path, {}, joined=swapped))
+    assert result.returncode == 0, result.stderr
+    assert figures["clk_to_code_max_ns"] == 0.9509
+    assert figures["clk_to_code_min_ns"] == 0.3431
+    assert figures["rst_n_removal_slack_ns"] == 0.5484
+    assert figures["rst_n_recovery_slack_ns"] == 49.8544
+
+
+@pytest.mark.parametrize("corner, kind, old, new, expected", [
+    ("slow", "setup_slack_ns", "worst slack max 4.7077", "worst slack max -0.5000", -0.5),
+    ("fast", "setup_slack_ns", "worst slack max 6.5667", "worst slack max -0.2500", -0.25),
+    ("slow", "hold_slack_ns", "worst slack min 0.2182", "worst slack min -0.0300", -0.03),
+    ("fast", "hold_slack_ns", "worst slack min 0.0641", "worst slack min -0.0100", -0.01),
+])
+def test_paths_between_the_blocks_count_in_the_worst_slack(tmp_path, corner, kind, old, new, expected):
+    result, figures = report(work_folder(tmp_path, {}, joined={corner: joined_text(corner, old, new)}))
+    assert result.returncode == 0, result.stderr
+    assert figures[kind] == expected
+
+
+@pytest.mark.parametrize("corner, old, new, words", [
+    ("fast", "pin clk_to_valid min 0.5388\n", "", "clk_to_valid min"),
+    ("slow", "pin rst_n_removal_slack min 0.5484", "pin rst_n_removal_slack min none", "none"),
+    ("slow", "pin clk_to_code max 0.9509", "pin clk_to_code max 0.9509\npin clk_to_code max 0.9", "twice"),
+    ("fast", "worst slack min 0.0641\n", "", "min"),
+])
+def test_missing_or_garbled_joined_report_fails(tmp_path, corner, old, new, words):
+    result, figures = report(work_folder(tmp_path, {}, joined={corner: joined_text(corner, old, new)}))
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert figures == {}
+
+
+def test_missing_joined_report_fails(tmp_path):
+    result, figures = report(work_folder(tmp_path, {}, joined={"slow": None}))
+    assert result.returncode != 0
+    assert "timing_slow.rpt" in result.stderr
+    assert figures == {}
+
+
+# ISOLATION OF THE SWITCHED RAIL
+def control_text(*edits):
+    text = (CASES / "flow_control_isolated.v").read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    return text
+
+
+@pytest.mark.parametrize("edits, count", [
+    # a NOR reads the switched net straight, as after synthesis folded its AND
+    ([(" sg13g2_nor2_1 _0_ (.A(seg[1]),", " sg13g2_nor2_1 _0_ (.A(gated_seg[1]),")], 1),
+    # the isolation AND of gated_load folded away, so nothing isolates that net
+    ([(" sg13g2_and2_1 \\isolation[0].gate  (.A(gated_load),\n    .B(net4),\n    .X(load));\n", "")], 1),
+    # a buffer ahead of the isolation AND reads the floating net, and the AND then isolates nothing
+    ([(" sg13g2_and2_1 \\isolation[1].gate  (.A(gated_seg[0]),",
+       " sg13g2_buf_1 place5 (.A(gated_seg[0]),\n    .X(net5));\n sg13g2_and2_1 \\isolation[1].gate  (.A(net5),"),
+      (" wire _1_;", " wire _1_;\n wire net5;")], 2),
+    # the switched net on the awake pin of its isolation AND
+    ([(" sg13g2_and2_1 \\isolation[1].gate  (.A(gated_seg[0]),\n    .B(awake),",
+       " sg13g2_and2_1 \\isolation[1].gate  (.A(awake),\n    .B(gated_seg[0]),")], 2),
+    # an AND that is not one of the isolation cells
+    ([("\\isolation[2].gate", "_7_")], 2),
+])
+def test_cells_that_read_the_switched_rail_are_counted(tmp_path, edits, count):
+    result, figures = report(work_folder(tmp_path, {}, control=control_text(*edits)))
+    assert result.returncode == 0, result.stderr
+    assert figures["unisolated_inputs"] == count
+
+
+@pytest.mark.parametrize("control, words", [
+    (None, "6_final.v"),
+    ("garbled", "sg13g2_nor2_7"),
+    ("no_ports", "gated_"),
+])
+def test_control_netlist_missing_or_garbled_fails(tmp_path, control, words):
+    text = {
+        "garbled": control_text((" sg13g2_nor2_1 _0_", " sg13g2_nor2_7 _0_")),
+        "no_ports": control_text(*[(name, name.replace("gated_", "from_")) for name in
+                                   ("gated_load,", "input gated_load;", "(.A(gated_load)", "gated_seg,",
+                                    "input [1:0] gated_seg;", "(.A(gated_seg[1])", "(.A(gated_seg[0])")]),
+    }.get(control)
+    result, figures = report(work_folder(tmp_path, {}, control=text))
+    assert result.returncode != 0
+    assert words in result.stderr
+    assert figures == {}

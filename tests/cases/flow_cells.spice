@@ -1,0 +1,10 @@
+.subckt sg13g2_and2_1 X A B VDD VSS
+.ends
+.subckt sg13g2_buf_1 X A VDD VSS
+.ends
+.subckt sg13g2_nor2_1 Y A B VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+.subckt sg13g2_fill_1 VDD VSS
+.ends
