@@ -42,7 +42,6 @@ module varlin_sequencer (
 
     always_ff @(posedge clk_run or negedge awake)
         if (!awake) begin
-            ladder_en <= 1'b0;
             sample    <= 1'b0;
             c1_cycle  <= 1'b0;
             strobe_c5 <= 1'b0;
@@ -50,7 +49,6 @@ module varlin_sequencer (
             done      <= 1'b0;
             valid     <= 1'b0;
         end else begin
-            ladder_en <= 1'b1;
             sample    <= next_cycle == 4'd0 || next_cycle == 4'd1;
             c1_cycle  <= next_cycle == 4'd2;
             strobe_c5 <= next_cycle == 4'd11;
@@ -76,15 +74,34 @@ module varlin_sequencer (
     // Comparator outputs are taken at the edge that ends their strobe cycle.
     // The coarse references get two cycles before the coarse strobe, because they
     // step by up to 0.3 V onto three sampled nodes and one cycle left 1.5 mV at slow.
-    // The selects change at four edges only, so synthesis gates their clock.
+    // The selects and ladder_en change at four edges only (the first edge after
+    // release is one of them), so their clock passes the kit's gate cell, which
+    // latches the enable while clk_run is low.
     logic [2:0] segment;
-    assign segment = {fsel[1], flash_count};
+    logic       select_enable;
+    logic       select_clock;
 
-    always_ff @(posedge clk_run or negedge awake)
+    assign segment       = {fsel[1], flash_count};
+    assign select_enable = next_cycle == 4'd0 || next_cycle == 4'd3 || next_cycle == 4'd6 || next_cycle == 4'd12;
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 select_gate (.CLK(clk_run), .GATE(select_enable), .GCLK(select_clock));
+`else
+    logic select_latched;
+
+    always_latch
+        if (!clk_run) select_latched = select_enable;
+
+    assign select_clock = clk_run & select_latched;
+`endif
+
+    always_ff @(posedge select_clock or negedge awake)
         if (!awake) begin
-            fsel <= 4'b0000;
-            seg  <= 8'h00;
+            ladder_en <= 1'b0;
+            fsel      <= 4'b0000;
+            seg       <= 8'h00;
         end else begin
+            ladder_en <= 1'b1;
             case (next_cycle)
                 4'd0: begin
                     fsel <= 4'b0000;

@@ -33,10 +33,11 @@ set_input_delay -clock clk -max 15 [get_ports {f1 f2 f3}]
 set_input_delay -clock clk -min 1 [get_ports {f1 f2 f3}]
 
 # SEQUENCER OUTPUTS
-# Launched on clk_run behind the clock stop (0.15 ns at fast) and the sequencer's tree.
-# The sequencer holds every output for 0.2 ns after its clock pin, and those that reach
-# the code register for 0.85 ns, which covers this block's tree at slow. A hold buffer
-# here would leak in power-down as much as a flop, one in the sequencer never does.
+# Launched on clk_run behind the clock stop and the sequencer's tree. Their hold into the
+# code register is a race between the two trees, which the joined timing of both blocks
+# checks (0.14 ns of slack at fast, with no hold buffer on those paths). The budgets here
+# keep hold buffers out of this block, where one would leak in power-down as much as a
+# flop and could stand between a switched net and its isolation AND.
 set sequencer_outputs [get_ports {gated_*}]
 set code_inputs [get_ports {gated_load gated_seg[*] gated_fsel[3]}]
 set_input_delay -clock clk -max 5 $sequencer_outputs

@@ -25,13 +25,13 @@ set_input_delay -clock clk_run -max 5 [get_ports awake]
 set_input_delay -clock clk_run -min 0.2 [get_ports awake]
 
 # COMPARATOR OUTPUTS
+# They hold for 1 ns after clk at the macro pin, and this block's clock comes after the
+# clock stop (0.24 ns at slow in the joined timing), so the hold budget here is less.
 set_input_delay -clock clk_run -max 15 [get_ports {c1 c5 f1 f2 f3}]
-set_input_delay -clock clk_run -min 1 [get_ports {c1 c5 f1 f2 f3}]
+set_input_delay -clock clk_run -min 0.75 [get_ports {c1 c5 f1 f2 f3}]
 
 # TO THE ALWAYS-ON BLOCK
-# Every output passes an isolation AND there. Those that reach the code register must
-# change at least 0.85 ns after this clock pin, which covers the always-on block's tree
-# at slow less the clock stop ahead of this block, and the others 0.2 ns.
+# Every output passes an isolation AND there. The hold of the paths into the code
+# register and its clock gate is checked in the joined timing of both blocks.
 set_output_delay -clock clk_run -max 5 [all_outputs]
-set_output_delay -clock clk_run -min -0.2 [all_outputs]
-set_output_delay -clock clk_run -min -0.85 [get_ports {load seg[*] fsel[3]}]
+set_output_delay -clock clk_run -min 0 [all_outputs]
