@@ -80,6 +80,13 @@ module varlin_logic (clk, rst_n, pd, c1, c5, f1, f2, f3, sample, ladder_en, stro
 endmodule
 """
 
+# Sequencer outputs and the nets of the top that they drive.
+SEQUENCER_OUTPUTS = ("sample", "ladder_en", "strobe_c1", "strobe_c5", "strobe_f", "seg", "fsel", "valid", "load")
+TOP_PORTS = ("clk", "rst_n", "pd", "c1", "c5", "f1", "f2", "f3", "sample", "ladder_en", "strobe_c1", "strobe_c5",
+             "strobe_f", "seg", "fsel", "code", "valid", "sleep")
+# Wire estimates between the blocks, as the macro's netlist gives them (cw_NET NET vss 10f).
+ESTIMATE = re.compile(r"^cw_\w+\s+(\w+)\s+vss\s+([\d.]+)f\s*$", re.M)
+
 # pd is a false path in the SDC, so the paths that it starts are taken before the SDC is
 # read, with the reset-to-output arcs on to follow it through the synchronizer.
 JOINED_STA = """\
@@ -92,6 +99,10 @@ read_verilog {top}
 link_design -hier varlin_logic
 read_spef -path control {control_spef}
 read_spef -path sequencer {sequencer_spef}
+
+# STA takes a net that crosses a block's boundary as the top's net, which no SPEF
+# annotates, so each gets its pieces' capacitance from both SPEFs as wire load.
+source {wires}
 
 proc extreme {{ends kind}} {{
     set found {{}}
@@ -196,6 +207,43 @@ def run_flow(block, cores):
                 sys.exit(f"flow: timing of {block} at {corner} failed, see {timing_report(block, corner)}")
 
 
+def spef_ports(path):
+    """Port names of a SPEF's *PORTS section."""
+    text = Path(path).read_text()
+    found = re.search(r"^\*PORTS\s*$(.*?)^(?=\*(?!\d))", text, re.M | re.S)
+    if not found:
+        raise ReportError(f"{path} has no *PORTS section")
+    return [re.sub(r"\\(.)", r"\1", line.split()[0]) for line in found[1].splitlines() if line.strip()]
+
+
+def boundary_loads(work=None):
+    """Wire capacitance in pF of each net of the top that crosses a block's boundary: the
+    pieces inside both blocks from their SPEFs and the estimate between them."""
+    loads = {}
+    for block in BLOCKS:
+        spef = results(block, work) / "6_final.spef"
+        try:
+            wires = gates.read_spef(spef.read_text(), block)
+        except OSError as error:
+            raise ReportError(f"cannot read {spef}: {error.strerror}")
+        except gates.NetlistError as error:
+            raise ReportError(f"{spef}: {error}")
+        for port in spef_ports(spef):
+            if port not in wires:
+                raise ReportError(f"{spef} has no capacitance for port {port}")
+            net = port
+            if block == "varlin_sequencer" and port.split("[")[0] in SEQUENCER_OUTPUTS:
+                net = f"gated_{port}"
+            loads[net] = loads.get(net, 0.0) + wires[port] * 1e12
+
+    estimates = {node: float(value) * 1e-3 for node, value in ESTIMATE.findall((ROOT / "spice" / "varlin.spice").read_text())}
+    for net in loads:
+        loads[net] += estimates.pop(re.sub(r"\[(\d+)\]", r"\1", net), 0.0)
+    if estimates:
+        raise ReportError(f"the macro's wire estimates name nets that join no block: {sorted(estimates)}")
+    return loads
+
+
 def run_joined(work=None):
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     platform = flow_home / "platforms" / "ihp-sg13g2"
@@ -203,6 +251,17 @@ def run_joined(work=None):
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "varlin_logic.v").write_text(TOP)
+    try:
+        loads = boundary_loads(work)
+    except ReportError as error:
+        sys.exit(f"flow: {error}")
+    lines = []
+    for net, load in sorted(loads.items()):
+        if net.split("[")[0] in TOP_PORTS:
+            lines.append(f"set_load -wire_load {load:.6f} [get_ports {{{net}}}]")
+        else:
+            lines.append(f"set_load {load:.6f} [get_nets {{{net}}}]")
+    (folder / "wires.tcl").write_text("\n".join(lines) + "\n")
     openroad = os.environ.get("OPENROAD_EXE") or shutil.which("openroad")
     for corner, liberty in CORNERS.items():
         script = folder / f"timing_{corner}.tcl"
@@ -213,7 +272,7 @@ def run_joined(work=None):
             sequencer=results("varlin_sequencer", work) / "6_final.v",
             control_spef=results("varlin_control", work) / "6_final.spef",
             sequencer_spef=results("varlin_sequencer", work) / "6_final.spef",
-            sdc=ROOT / "flow" / "varlin_logic.sdc"))
+            sdc=ROOT / "flow" / "varlin_logic.sdc", wires=folder / "wires.tcl"))
         with open(joined_report(corner, work), "w") as report:
             if subprocess.run([openroad, "-no_init", "-exit", str(script)], cwd=folder,
                               stdout=report, stderr=subprocess.STDOUT).returncode:

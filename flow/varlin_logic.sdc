@@ -18,11 +18,6 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.005 [get_ports {code[*] valid}]
 set_load 0.02 [get_ports {sleep sample ladder_en strobe_c1 strobe_c5 strobe_f seg[*] fsel[*]}]
 
-# WIRES BETWEEN THE BLOCKS
-# The same estimates as the macro's netlist, since the blocks are not yet placed.
-set_load 0.02 [get_nets clk_run]
-set_load 0.01 [get_nets {awake gated_*}]
-
 # ASYNCHRONOUS INPUTS
 # pd stops the clock and clears every register at once, and its release passes the
 # two-flop synchronizer, so no path from it is timed.

@@ -214,3 +214,67 @@ def test_control_netlist_missing_or_garbled_fails(tmp_path, control, words):
     assert result.returncode != 0
     assert words in result.stderr
     assert figures == {}
+
+
+# WIRE LOADS ACROSS THE BOUNDARIES
+# One port of each block: seg[1] of the sequencer is gated_seg[1] of the top, which the
+# always-on block takes in as gated_seg[1], and code[0] leaves the top.
+SPEF = """*SPEF "ieee 1481-1999"
+*DESIGN "{design}"
+*C_UNIT 1 FF
+
+*PORTS
+{ports}
+
+{nets}"""
+
+
+def write_spef(work, block, ports):
+    results = work / block / "results" / "ihp-sg13g2" / block / "base"
+    results.mkdir(parents=True, exist_ok=True)
+    nets = "".join(f"*D_NET {port} {value}\n*CAP\n1 {port} {value}\n*END\n\n" for port, value in ports.items())
+    text = SPEF.format(design=block, ports="\n".join(f"{port} O" for port in ports), nets=nets)
+    (results / "6_final.spef").write_text(text)
+
+
+def loads(work):
+    sys.path.insert(0, str(ROOT / "flow"))
+    import flow
+    return flow.boundary_loads(work)
+
+
+BETWEEN = (["clk_run", "awake", "sleep", "gated_sample", "gated_ladder_en", "gated_strobe_c1", "gated_strobe_c5",
+            "gated_strobe_f", "gated_valid", "gated_load"]
+           + [f"gated_seg[{index}]" for index in range(8) if index != 1] + [f"gated_fsel[{index}]" for index in range(4)])
+
+
+def test_boundary_nets_take_both_pieces_and_the_estimate(tmp_path):
+    write_spef(tmp_path, "varlin_control", dict({"gated_seg[1]": 2.5, "code[0]": 4.0}, **{net: 1.0 for net in BETWEEN}))
+    write_spef(tmp_path, "varlin_sequencer", {"seg[1]": 3.0})
+    found = loads(tmp_path)
+    # the macro's netlist estimates 10 fF between the blocks on gated_seg1, 20 fF on
+    # clk_run and none on code0
+    assert found["gated_seg[1]"] == pytest.approx(0.0155, rel=1e-9)
+    assert found["clk_run"] == pytest.approx(0.021, rel=1e-9)
+    assert found["code[0]"] == pytest.approx(0.004, rel=1e-9)
+    assert len(found) == len(BETWEEN) + 2
+
+
+def test_boundary_port_without_capacitance_fails(tmp_path):
+    write_spef(tmp_path, "varlin_control", dict({"gated_seg[1]": 2.5}, **{net: 1.0 for net in BETWEEN}))
+    write_spef(tmp_path, "varlin_sequencer", {"seg[1]": 3.0})
+    spef = tmp_path / "varlin_sequencer" / "results" / "ihp-sg13g2" / "varlin_sequencer" / "base" / "6_final.spef"
+    spef.write_text(spef.read_text().replace("*PORTS\n", "*PORTS\nload O\n"))
+    sys.path.insert(0, str(ROOT / "flow"))
+    import flow
+    with pytest.raises(flow.ReportError, match="load"):
+        flow.boundary_loads(tmp_path)
+
+
+def test_estimate_that_joins_no_block_fails(tmp_path):
+    write_spef(tmp_path, "varlin_control", dict({"gated_seg[1]": 2.5}, **{net: 1.0 for net in BETWEEN[1:]}))
+    write_spef(tmp_path, "varlin_sequencer", {"seg[1]": 3.0})
+    sys.path.insert(0, str(ROOT / "flow"))
+    import flow
+    with pytest.raises(flow.ReportError, match="clk_run"):
+        flow.boundary_loads(tmp_path)

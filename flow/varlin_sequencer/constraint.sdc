@@ -26,9 +26,9 @@ set_input_delay -clock clk_run -min 0.2 [get_ports awake]
 
 # COMPARATOR OUTPUTS
 # They hold for 1 ns after clk at the macro pin, and this block's clock comes after the
-# clock stop (0.24 ns at slow in the joined timing), so the hold budget here is less.
+# clock stop (0.32 ns at slow in the joined timing), so the hold budget here is less.
 set_input_delay -clock clk_run -max 15 [get_ports {c1 c5 f1 f2 f3}]
-set_input_delay -clock clk_run -min 0.75 [get_ports {c1 c5 f1 f2 f3}]
+set_input_delay -clock clk_run -min 0.65 [get_ports {c1 c5 f1 f2 f3}]
 
 # TO THE ALWAYS-ON BLOCK
 # Every output passes an isolation AND there. The hold of the paths into the code
