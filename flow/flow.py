@@ -207,15 +207,6 @@ def run_flow(block, cores):
                 sys.exit(f"flow: timing of {block} at {corner} failed, see {timing_report(block, corner)}")
 
 
-def spef_ports(path):
-    """Port names of a SPEF's *PORTS section."""
-    text = Path(path).read_text()
-    found = re.search(r"^\*PORTS\s*$(.*?)^(?=\*(?!\d))", text, re.M | re.S)
-    if not found:
-        raise ReportError(f"{path} has no *PORTS section")
-    return [re.sub(r"\\(.)", r"\1", line.split()[0]) for line in found[1].splitlines() if line.strip()]
-
-
 def boundary_loads(work=None):
     """Wire capacitance in pF of each net of the top that crosses a block's boundary: the
     pieces inside both blocks from their SPEFs and the estimate between them."""
@@ -223,18 +214,24 @@ def boundary_loads(work=None):
     for block in BLOCKS:
         spef = results(block, work) / "6_final.spef"
         try:
-            wires = gates.read_spef(spef.read_text(), block)
+            text = spef.read_text()
+            wires = gates.read_spef(text, block)
+            ports = gates.spef_ports(text)
         except OSError as error:
             raise ReportError(f"cannot read {spef}: {error.strerror}")
         except gates.NetlistError as error:
             raise ReportError(f"{spef}: {error}")
-        for port in spef_ports(spef):
-            if port not in wires:
-                raise ReportError(f"{spef} has no capacitance for port {port}")
+        listed = re.search(r"^\*PORTS\s*$(.*?)^(?=\*(?!\d))", text, re.M | re.S)
+        if not listed:
+            raise ReportError(f"{spef} has no *PORTS section")
+        for line in (line for line in listed[1].splitlines() if line.strip()):
+            port = re.sub(r"\\(.)", r"\1", line.split()[0])
+            if port not in ports:
+                raise ReportError(f"{spef} has no net that connects port {port}")
             net = port
             if block == "varlin_sequencer" and port.split("[")[0] in SEQUENCER_OUTPUTS:
                 net = f"gated_{port}"
-            loads[net] = loads.get(net, 0.0) + wires[port] * 1e12
+            loads[net] = loads.get(net, 0.0) + wires[ports[port]] * 1e12
 
     estimates = {node: float(value) * 1e-3 for node, value in ESTIMATE.findall((ROOT / "spice" / "varlin.spice").read_text())}
     for net in loads:

@@ -299,6 +299,37 @@ def wire_capacitors(wires, connected, node, ground):
     return lines
 
 
+def spef_names(text):
+    """The SPEF's name map, *12 to its name as written."""
+    names = {}
+    mapping = re.search(r"^\*NAME_MAP\s*$(.*?)^(?=\*(?!\d))", text, re.M | re.S)
+    for line in (mapping[1].splitlines() if mapping else []):
+        if not line.strip():
+            continue
+        entry = re.fullmatch(r"\s*(\*\d+)\s+(\S+)\s*", line)
+        if not entry:
+            raise NetlistError(f"cannot read the SPEF name map line '{line.strip()[:80]}'")
+        names[entry[1]] = entry[2]
+    return names
+
+
+def spef_name(word, names):
+    name = names.get(word, word)
+    if name.startswith("*"):
+        raise NetlistError(f"the SPEF's name {name} is not in its name map")
+    return re.sub(r"\\(.)", r"\1", name)
+
+
+def spef_ports(text):
+    """The net of each port in a SPEF, from the *P entries of each net's connections."""
+    names = spef_names(text)
+    ports = {}
+    for net, body in re.findall(r"^\*D_NET\s+(\S+)[^\n]*$(.*?)^\*END\s*$", text, re.M | re.S):
+        for port in re.findall(r"^\*P\s+(\S+)", body, re.M):
+            ports[spef_name(port, names)] = spef_name(net, names)
+    return ports
+
+
 def read_spef(text, design):
     """Total capacitance in farads of each net of a SPEF, by its netlist name."""
     unit = re.search(rf"^\*C_UNIT\s+({NUMBER})\s+(\w+)\s*$", text, re.M)
@@ -312,16 +343,7 @@ def read_spef(text, design):
     if not name or name[1] != design:
         raise NetlistError(f"the SPEF is not of design {design}")
 
-    names = {}
-    mapping = re.search(r"^\*NAME_MAP\s*$(.*?)^(?=\*(?!\d))", text, re.M | re.S)
-    for line in (mapping[1].splitlines() if mapping else []):
-        if not line.strip():
-            continue
-        entry = re.fullmatch(r"\s*(\*\d+)\s+(\S+)\s*", line)
-        if not entry:
-            raise NetlistError(f"cannot read the SPEF name map line '{line.strip()[:80]}'")
-        names[entry[1]] = entry[2]
-
+    names = spef_names(text)
     wires = {}
     starts = re.findall(r"^\*D_NET\b.*$", text, re.M)
     if not starts:
@@ -330,10 +352,7 @@ def read_spef(text, design):
         entry = re.fullmatch(rf"\*D_NET\s+(\S+)\s+({NUMBER})\s*", line)
         if not entry:
             raise NetlistError(f"cannot read the SPEF line '{line[:80]}'")
-        net = names.get(entry[1], entry[1])
-        if net.startswith("*"):
-            raise NetlistError(f"the SPEF's net {net} is not in its name map")
-        net = re.sub(r"\\(.)", r"\1", net)
+        net = spef_name(entry[1], names)
         if net in wires:
             raise NetlistError(f"the SPEF gives net {net} twice")
         wires[net] = float(entry[2]) * scale

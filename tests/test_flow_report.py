@@ -232,7 +232,9 @@ SPEF = """*SPEF "ieee 1481-1999"
 def write_spef(work, block, ports):
     results = work / block / "results" / "ihp-sg13g2" / block / "base"
     results.mkdir(parents=True, exist_ok=True)
-    nets = "".join(f"*D_NET {port} {value}\n*CAP\n1 {port} {value}\n*END\n\n" for port, value in ports.items())
+    # Each port's net has a name of its own, as after the flow buffers a port.
+    nets = "".join(f"*D_NET net{index} {value}\n*CONN\n*P {port} O\n*CAP\n1 {port} {value}\n*END\n\n"
+                   for index, (port, value) in enumerate(ports.items()))
     text = SPEF.format(design=block, ports="\n".join(f"{port} O" for port in ports), nets=nets)
     (results / "6_final.spef").write_text(text)
 
@@ -267,7 +269,7 @@ def test_boundary_port_without_capacitance_fails(tmp_path):
     spef.write_text(spef.read_text().replace("*PORTS\n", "*PORTS\nload O\n"))
     sys.path.insert(0, str(ROOT / "flow"))
     import flow
-    with pytest.raises(flow.ReportError, match="load"):
+    with pytest.raises(flow.ReportError, match="port load"):
         flow.boundary_loads(tmp_path)
 
 
