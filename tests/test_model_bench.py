@@ -236,12 +236,17 @@ def test_offsets_missing_one_fails():
 def test_offset_deck_runs_both_levels_with_renamed_nets():
     text = (ROOT / "benches" / "offset.sp").read_text()
     deck = bench.offset_deck(text, flat=True)
-    assert deck.count("while step < 7") == 2
-    assert "alter vref_source dc = 0.07" in deck and "alter vref_source dc = 0.4" in deck
+    assert deck.count("if step < 7") == 4 and deck.count("if step = 7") == 6
+    assert deck.count("if step > 9") == 2 and "step > 10" not in deck and "step < 8" not in deck
+    assert deck.count("= -8e-3") == 2 and deck.count("16e-3 / 2^7") == 2
+    assert deck.count("alterparam held_start = 0") == 2
+    assert "alterparam vcm = 0.07" in deck and "alterparam vcm = 0.4" in deck
     assert "xbank.xc1_decide_p" in deck and "xbank.xc1.decide_p" not in deck
     assert "xbank.xc1.decide_p" in bench.offset_deck(text, flat=False)
     with pytest.raises(bench.BenchError):
-        bench.offset_deck(text.replace("while step < 9", "while step < 12"), flat=True)
+        bench.offset_deck(text.replace("if step = 10", "if step = 11"), flat=True)
+    with pytest.raises(bench.BenchError):
+        bench.offset_deck(text.replace("32e-3 / 2^8", "32e-3 / 2^9"), flat=True)
 
 
 def test_model_points_reject_unknown_codes():
