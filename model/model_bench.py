@@ -19,8 +19,16 @@ OFFSET_LEVELS = (0.07, 0.40)
 OFFSET_STEPS = 7               # over +-8 mV, so each result lies within 0.0625 mV
 CODES = 64
 VALID_TO_READ = 20e-9          # code read 20 ns after valid, as in the conversion bench
+HOLD_LEVELS = ("low", "mid", "high")
+DROOP_MARKS = ("at=135n", "at=995n")     # droop read from 10 ns after the hold edge to the next track
 POWERDOWN_WINDOW = (112.5e-9, 237.5e-9)   # two clock periods in power-down, before pd falls
 DUTY_PERIOD = 1e-3
+
+# BRIDGE
+R25 = 10e3
+BETA = 3950.0
+R_FIXED = 5.3e3
+MODEL_VREF = 0.5               # the model testbench's reference
 
 MODEL_SOURCES = [
     "model/varlin_bridge.sv",
@@ -85,6 +93,27 @@ def compose(text, header, netlist):
         raise BenchError("empty deck")
     body = inline_includes("\n".join(lines[1:]))
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", body]) + "\n"
+
+
+def without_cells(text, cells):
+    """A bench deck with its includes of the listed cells dropped, since the netlist
+    that signoff writes holds them, extracted where they are drawn."""
+    kept = []
+    for line in text.splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and Path(match.group(1).strip(QUOTES)).stem in cells:
+            continue
+        kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def hold_deck(text):
+    """The sample-and-hold bench's deck, checked for the droop window that
+    hold_parameters assumes."""
+    for mark in DROOP_MARKS:
+        if mark not in text:
+            raise BenchError(f"the sample-and-hold bench no longer reads its droop {mark}")
+    return without_cells(text, ("varlin_sample_hold", "varlin_comparator_bank"))
 
 
 def flattened(netlist_text):
@@ -256,6 +285,39 @@ def offsets(text, levels=OFFSET_LEVELS):
     return parameters
 
 
+def hold_parameters(values):
+    """Tracking time constant, pedestal and droop rate of the sample-and-hold bench.
+    The model takes one pedestal and one droop rate for every level, so the signed
+    values at the three levels are averaged. The bench prints droop as the fall of
+    vhold, and the model wants its rise in V/us."""
+    def value(name):
+        if name not in values:
+            raise BenchError(f"the sample-and-hold run printed no {name}")
+        found = values[name]
+        if math.isnan(found) or math.isinf(found):
+            raise BenchError(f"the sample-and-hold run gave {found} for {name}")
+        return found
+
+    tau = value("tau_ns")
+    if not 0 < tau < 100:
+        raise BenchError(f"hold time constant of {tau} ns")
+    pedestal = sum(value(f"pedestal_{level}_mv") for level in HOLD_LEVELS) / len(HOLD_LEVELS)
+    droop = sum(value(f"droop_{level}_mv") for level in HOLD_LEVELS) / len(HOLD_LEVELS)
+    start, end = (float(mark[3:-1]) for mark in DROOP_MARKS)
+    return {"hold_tau_ns": tau, "hold_pedestal": 1e-3 * pedestal,
+            "hold_droop": -1e-3 * droop / (1e-3 * (end - start))}
+
+
+def decision_time(values):
+    """Worst decision time of the bank's five comparators, in ns."""
+    found = values.get("decision_ns")
+    if found is None:
+        raise BenchError("the decision run printed no decision time")
+    if not 0 < found < 31.25:
+        raise BenchError(f"decision time of {found} ns, outside half a clock period")
+    return found
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -408,6 +470,53 @@ def missing_codes(codes):
     return CODES - len(set(codes))
 
 
+def bridge_ratio(temperature):
+    thermistor = R25 * math.exp(BETA * (1.0 / (temperature + 273.15) - 1.0 / 298.15))
+    return R_FIXED / (thermistor + R_FIXED)
+
+
+def ideal_position(level, reference=MODEL_VREF):
+    """Input level in codes of the ideal piecewise-linear converter: breaks at the bridge
+    outputs of 0, 10 .. 80 C and eight equal codes between each pair."""
+    breaks = [reference * bridge_ratio(10.0 * k) for k in range(9)]
+    k = 0
+    while k < 7 and level >= breaks[k + 1]:
+        k += 1
+    return 8 * k + 8 * (level - breaks[k]) / (breaks[k + 1] - breaks[k])
+
+
+def linearity(points, reference=MODEL_VREF):
+    """Largest INL and DNL magnitudes in LSB of a ramp's (input, code) points against the
+    ideal piecewise-linear converter. Each code's count of points sets its width, so the
+    transition into code c lies where the points below c end, and the LSB is that of the
+    segment the transition falls in."""
+    points = sorted(points)
+    if len(points) < 2:
+        raise BenchError("too few ramp points")
+    levels = [level for level, _ in points]
+    step = (levels[-1] - levels[0]) / (len(levels) - 1)
+    if step <= 0 or any(abs(b - a - step) > 0.02 * step for a, b in zip(levels, levels[1:])):
+        raise BenchError("ramp points are not evenly spaced")
+    counts = [0] * CODES
+    for _, code in points:
+        if not isinstance(code, int) or not 0 <= code < CODES:
+            raise BenchError(f"not a code: {code}")
+        counts[code] += 1
+    if counts[0] == 0 or counts[-1] == 0:
+        raise BenchError("the ramp does not reach both end codes")
+
+    # Transitions from the cumulative count, the first point standing for half a step.
+    start = levels[0] - 0.5 * step
+    transitions = {}
+    below = 0
+    for code in range(1, CODES):
+        below += counts[code - 1]
+        transitions[code] = ideal_position(start + below * step, reference)
+    inl = [transitions[code] - code for code in range(1, CODES)]
+    dnl = [transitions[code + 1] - transitions[code] - 1 for code in range(1, CODES - 1)]
+    return max(abs(value) for value in inl), max(abs(value) for value in dnl)
+
+
 def max_code_difference(model, circuit):
     if len(model) != len(circuit) or not model:
         raise BenchError(f"{len(model)} model codes against {len(circuit)} from the circuit")
@@ -468,6 +577,21 @@ def main():
     output, _ = runner.ngspice("offsets", compose(deck, header, netlist))
     parameters.update(offsets(output))
 
+    # SAMPLE-AND-HOLD AND DECISION TIME
+    # The decks of the sample_hold and decision benches, so that the model holds and
+    # decides as those rows measure. A mismatch sample skips both and keeps the model's
+    # own values: the pedestal and droop move all five comparators' edges together and
+    # the decision time only delays a result that the control reads a cycle later, so
+    # neither changes the sample's missing codes or DNL, while the two runs (about a
+    # minute) would triple the sample's time.
+    if not mismatch:
+        deck = hold_deck((ROOT / "benches/sample_hold.sp").read_text())
+        output, _ = runner.ngspice("sample_hold", compose(deck, header, netlist))
+        parameters.update(hold_parameters(assignments(output)))
+        deck = without_cells((ROOT / "benches/decision.sp").read_text(), ("varlin_comparator_bank",))
+        output, _ = runner.ngspice("decision", compose(deck, header, netlist))
+        parameters["decision_ns"] = decision_time(assignments(output))
+
     # CIRCUIT RUNS AT NOMINAL AND TYPICAL
     # A mismatch sample needs the offsets alone, and the rows that compare with the
     # circuit and give the duty-cycled current hold at typical only.
@@ -507,6 +631,7 @@ def main():
         raise BenchError(f"ramp gave {len(ramp)} points")
     write_table(folder / "model_ramp.csv", "vin_v,code", ramp)
     figures = {"missing_codes": missing_codes(code for _, code in ramp)}
+    figures["inl_lsb"], figures["dnl_lsb"] = linearity(ramp)
 
     if typical:
         listed = "+temperatures=" + ",".join(f"{t:g}" for t in TEMPERATURES)

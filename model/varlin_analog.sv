@@ -24,7 +24,12 @@ module varlin_analog (
 
     // PARAMETERS
     // Taps are fractions of vref. Offsets are the level of vhold above the
-    // reference at which a comparator turns high, at two input levels.
+    // reference at which a comparator turns high, at two input levels. The model
+    // bench sets the taps and offsets from its block simulations in every run, the
+    // hold and decision figures in its nominal runs, and the two currents at
+    // typical only, where the duty-cycled current is taken. The values in
+    // set_nominal stand wherever the bench sets none, and in runs without a
+    // parameter file.
     real break_tap [0:8];      // open break ladder
     real segment_low [0:7];    // break ladder loaded by the sub ladder, VL
     real segment_high [0:7];   // and VU
@@ -35,8 +40,8 @@ module varlin_analog (
     real offset_high_level;
     real decision_ns;
     real hold_tau_ns;
-    real hold_pedestal;        // V, added at the hold edge
-    real hold_droop;           // V/us
+    real hold_pedestal;        // V, added at the hold edge, one value for every level
+    real hold_droop;           // V/us, rising positive
     real active_current;       // A, average from pd falling to the first valid code
     real powerdown_current;    // A
 

@@ -329,3 +329,112 @@ def test_bench_with_failing_simulation_fails_without_figures(tmp_path):
     result = subprocess.run([sys.executable, str(BENCH)], capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert "=" not in result.stdout
+
+
+# LINEARITY
+def ramp_points(moved=None, merged=None, points=20000, low=0.06, high=0.41):
+    """A fine ramp through the ideal piecewise-linear converter, with transitions moved
+    by the given LSB and codes folded into the next one."""
+    moved = moved or {}
+    ramp = []
+    for i in range(points):
+        level = low + i * (high - low) / (points - 1)
+        position = bench.ideal_position(level)
+        code = 0
+        for edge in range(1, bench.CODES):
+            if position >= edge + moved.get(edge, 0.0):
+                code = edge
+        if merged and code in merged:
+            code += 1
+        ramp.append((level, code))
+    return ramp
+
+
+def test_ideal_transfer_is_linear():
+    inl, dnl = bench.linearity(ramp_points())
+    assert inl < 0.01 and dnl < 0.01
+
+
+def test_ideal_position_at_the_breaks():
+    assert bench.ideal_position(0.5 * bench.bridge_ratio(0.0)) == pytest.approx(0.0)
+    assert bench.ideal_position(0.5 * bench.bridge_ratio(40.0)) == pytest.approx(32.0)
+    assert bench.ideal_position(0.5 * bench.bridge_ratio(80.0)) == pytest.approx(64.0)
+    middle = 0.25 * (bench.bridge_ratio(70.0) + bench.bridge_ratio(80.0))
+    assert bench.ideal_position(middle) == pytest.approx(60.0)
+
+
+@pytest.mark.parametrize("moved, inl, dnl", [
+    ({20: 0.5}, 0.5, 0.5),
+    ({20: -0.3, 45: 0.7}, 0.7, 0.7),
+    ({20: 0.7, 45: -0.3}, 0.7, 0.7),
+    ({50: 0.25, 51: -0.25}, 0.25, 0.5),
+    ({50: -0.25, 51: 0.25}, 0.25, 0.5),
+])
+def test_moved_transitions_give_known_inl_and_dnl(moved, inl, dnl):
+    found = bench.linearity(ramp_points(moved=moved))
+    assert found[0] == pytest.approx(inl, abs=0.01)
+    assert found[1] == pytest.approx(dnl, abs=0.01)
+
+
+def test_missing_code_gives_dnl_of_minus_one():
+    inl, dnl = bench.linearity(ramp_points(merged={30}))
+    assert dnl == pytest.approx(1.0, abs=0.01)
+    assert inl == pytest.approx(1.0, abs=0.01)
+
+
+def test_linearity_of_the_model_ramp_resolution():
+    # 1024 points over 0.35 V put about ten points in the narrowest code
+    inl, dnl = bench.linearity(ramp_points(points=1024))
+    assert inl < 0.1 and dnl < 0.15
+
+
+def test_linearity_rejects_bad_ramps():
+    ramp = ramp_points(points=1024)
+    for broken in ([], ramp[:1], [(level, 64) for level, _ in ramp],
+                   [point for point in ramp if point[1] != 63], ramp[:500] + ramp[501:]):
+        with pytest.raises(bench.BenchError):
+            bench.linearity(broken)
+
+
+# SAMPLE-AND-HOLD AND DECISION
+def test_hold_parameters_known_answer():
+    found = bench.hold_parameters(bench.assignments((CASES / "model_sample_hold.log").read_text()))
+    assert found["hold_tau_ns"] == pytest.approx(12.5)
+    assert found["hold_pedestal"] == pytest.approx(0.2e-3)
+    # a fall of 0.09 mV on average over 860 ns is a rise of -0.1047 mV/us
+    assert found["hold_droop"] == pytest.approx(-0.09e-3 / 0.86)
+
+
+@pytest.mark.parametrize("name", ["model_sample_hold_missing.log", "model_sample_hold_garbled.log"])
+def test_hold_parameters_missing_or_garbled_fail(name):
+    with pytest.raises(bench.BenchError):
+        bench.hold_parameters(bench.assignments((CASES / name).read_text()))
+
+
+def test_decision_time_known_and_bad():
+    assert bench.decision_time(bench.assignments("decision_ns = 2.625\n")) == pytest.approx(2.625)
+    for text in ("", "an output decided the wrong way or not within its strobe: no figure\n",
+                 "decision_ns = 45\n", "decision_ns = -1\n"):
+        with pytest.raises(bench.BenchError):
+            bench.decision_time(bench.assignments(text))
+
+
+def test_hold_deck_drops_the_cells_and_keeps_the_stdcells():
+    deck = bench.hold_deck((ROOT / "benches" / "sample_hold.sp").read_text())
+    assert "spice/varlin_sample_hold.spice" not in deck
+    assert "spice/varlin_comparator_bank.spice" not in deck
+    assert "sg13g2_stdcell.spice" in deck
+    assert "xsh vin vhold sample vdd vss varlin_sample_hold" in deck
+
+
+def test_hold_deck_with_another_droop_window_fails():
+    text = (ROOT / "benches" / "sample_hold.sp").read_text()
+    with pytest.raises(bench.BenchError):
+        bench.hold_deck(text.replace("at=995n", "at=990n"))
+
+
+def test_model_pedestal_moves_codes(model):
+    # 41 C reads code 32, and a 10 mV pedestal either way moves it by a code or more.
+    assert convert(model, [41]) == [32]
+    assert convert(model, [41], {"hold_pedestal": 0.01})[0] > 32
+    assert convert(model, [41], {"hold_pedestal": -0.01})[0] < 32
