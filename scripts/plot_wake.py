@@ -37,6 +37,23 @@ def read_waveforms(path):
     return columns
 
 
+def last_release(columns, before=100e-9):
+    """The samples from shortly before the last fall of pd to the end. The bench
+    releases pd three times and only the last release runs to the first valid code,
+    so the diagram shows that one, with its time counted from the window's start."""
+    times = columns["time"]
+    pd = columns["v(pd)"]
+    half = 0.5 * max(columns["v(clk)"])
+    falls = [times[k] for k in range(1, len(times)) if pd[k - 1] >= half > pd[k]]
+    if not falls:
+        sys.exit("plot_wake: pd never falls in the waveforms")
+    start = falls[-1] - before
+    kept = [k for k, t in enumerate(times) if t >= start]
+    window = {name: [values[k] for k in kept] for name, values in columns.items()}
+    window["time"] = [t - start for t in window["time"]]
+    return window
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveforms", help="wake_waveforms.txt from a run of the wake bench")
@@ -48,7 +65,7 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    columns = read_waveforms(args.waveforms)
+    columns = last_release(read_waveforms(args.waveforms))
     time_ns = [1e9 * t for t in columns["time"]]
     supply = max(columns["v(clk)"])
 
