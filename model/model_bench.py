@@ -582,8 +582,8 @@ def main():
     # decides as those rows measure. A mismatch sample skips both and keeps the model's
     # own values: the pedestal and droop move all five comparators' edges together and
     # the decision time only delays a result that the control reads a cycle later, so
-    # neither changes the sample's missing codes or DNL, while the two runs (about a
-    # minute) would triple the sample's time.
+    # neither changes the sample's missing codes or DNL, while the two runs (36 to 43
+    # CPU-seconds) would more than double the sample's 28.
     if not mismatch:
         deck = hold_deck((ROOT / "benches/sample_hold.sp").read_text())
         output, _ = runner.ngspice("sample_hold", compose(deck, header, netlist))
