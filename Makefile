@@ -57,9 +57,10 @@ pytest: build
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed whatever the verdict, so a failing run still shows what is open.
-# Six simulations run at a time. With eight, the offset bench's 186 runs summed to 63 minutes
-# beside the gate-level runs, against 46 minutes before those existed, so runs slowed each other.
-SIGNOFF_JOBS ?= 6
+# Six simulations run at a time, or one a core on a smaller machine. With eight, the offset
+# bench's 186 runs summed to 63 minutes beside the gate-level runs, against 46 minutes before
+# those existed, so runs slowed each other.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores < 6 ? cores : 6 )))
 
 signoff: build
 	@status=0; \

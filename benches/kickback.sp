@@ -4,8 +4,8 @@ VARLIN kickback on the hold node and the references at each strobe
 .include benches/environment.inc
 
 * THERMISTOR
-* 75 C puts the fine references on the top segment, where the LSB is smallest.
-.param tsense = 75
+* The rows run at 0 and 80 C, the bottom and top segments. The top one has the smallest LSB.
+.param tsense = 80
 vtemperature temperature 0 {tsense}
 vpowerdown pd_source 0 0
 

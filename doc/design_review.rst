@@ -5,7 +5,9 @@ The plan was reviewed before any design work, by reading and hand arithmetic
 from the kit's model cards and Liberty. A second review of the plan added the
 cases S1 and S2. Two later changes to the architecture, each made after a
 simulation showed its failing case, are listed as A1 and A2. A review of the
-built design, from its schematics, benches and run logs, added L1 to L9. Each finding has a failing case, a severity, the fix that went into the
+built design, from its schematics, benches and run logs, added L1 to L9, and a
+review of the drawn bank, the routed control and the model added M1 to M10.
+Each finding has a failing case, a severity, the fix that went into the
 design and the test or run that exercises its failing case. The findings cite
 "VARLIN plan review" and its two later parts by number.
 
@@ -253,3 +255,49 @@ design and the test or run that exercises its failing case. The findings cite
        cycles in which the fine references settle, and the bench's comment
        says so. The wake bench releases pd with clk high.
      - Benches pd and wake on the routed control.
+   * - M1
+     - At slow, a conversion 2.6 mV below the 60 C break made after a
+       conversion at 0 C read one code high. The coarse flash references
+       had one cycle to step by up to 0.3 V onto three 100 fF sampled
+       nodes, and F2's and F3's were still 4.2 and 5.2 mV low at the
+       coarse strobe.
+     - Serious
+     - The coarse references are selected in cycle 3 and the coarse flash
+       strobes in cycle 5, so they settle for two cycles. The segment ends
+       settle for five cycles instead of six. The sampled reference nodes
+       are then within 0.17 mV of their settled value at slow.
+     - Bench step (row step_error, every corner): 1 mV on the unsafe side
+       of each inner break after the far end of the range, against the
+       piecewise-linear converter's own code. The old sequence read one
+       code off at six of the seven breaks at slow. The same points run at
+       the four crossings of make crossings.
+   * - M6
+     - The offset and decision benches drove t4 from 3 kOhm and r1..r3
+       from 170 kOhm, against about 6.25 kOhm and at most 62.5 kOhm plus
+       the mux as built, and every latch started low, so hysteresis was
+       never measured.
+     - Moderate
+     - Both benches drive each input from its built source impedance (t4
+       6.25 kOhm, s4 66 kOhm, r1..r3 the highest fine taps through a mux
+       NMOS). The offset bench finds each threshold with the latch holding
+       a low and a high decision and takes the worse.
+     - Benches offset (rows offset_sigma and systematic_offset) and
+       decision (row decision_time). No hysteresis showed at nominal at
+       the 125 uV resolution at any corner or crossing.
+   * - M8
+     - The datasheet said the header's 15 pF of MIM could lie over the
+       logic, while MIM sits between Metal5 and TopMetal1, where the
+       blocks' routing and power straps run.
+     - Minor
+     - The datasheet states only what is drawn.
+     - Read in the datasheet's layout section.
+   * - M10
+     - The kickback bench's operating point converged only through
+       ngspice's transient fallback at slow, which leaves floating nodes
+       and latches unsettled, while hold_residual is met from that bench.
+     - Minor
+     - The nodes that float after reset (vhold, the segment ends, the sub
+       ladder and the flash references) start discharged, and the
+       operating point converges by gmin stepping at every corner.
+     - Bench kickback: no run's log holds ngspice's transient fallback.
+       hold_residual now includes a first track from 0 V.

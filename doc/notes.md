@@ -30,6 +30,35 @@ are from the schematic unless a note says otherwise.
   and runs on with every output at 0. The benches then fail through a missing
   valid, and `make control` runs before any co-simulated bench.
 
+## Conversion sequence
+- **A code one high just below a break at slow.** A conversion 2.6 mV below
+  the 60 C break, made after a conversion at 0 C, read one code high. The
+  coarse flash references had one cycle to step by up to 0.3 V from the last
+  fine taps onto three 100 fF sampled nodes, and at the coarse strobe F2's
+  and F3's sampled nodes were still 4.2 and 5.2 mV low (t6 0.97 mV, r2
+  1.51 mV). The 17 conversion temperatures lie on code edges, so no
+  conversion row could see it. The coarse references are now selected in
+  cycle 3 and the coarse flash strobes in cycle 5, and the segment ends
+  settle for five cycles instead of six. At slow the sampled reference nodes
+  then lie within 0.17 mV of their settled value at the coarse strobe (a
+  copy of the step bench that saves them, slow, commit 62e4111, extracted
+  bank). The step bench converts 1 mV on the unsafe side of each inner break
+  after the far end of the range. With the old sequence built into a scratch
+  co-simulation library it read one code off at 10, 20, 30, 50, 60 and
+  70 C at slow. 40 C read right, because C1 decides that break against t4,
+  which the mux never switches.
+- **vhold moves with the reference step.** At the coarse strobe vhold sits
+  0.11 to 0.24 mV away from its value in a run without the step, toward the
+  wrong code, at every corner. This is an estimate that was not checked with
+  the coupling removed: the extracted bank has about 0.38 fF between each
+  flash comparator's inn_s and inn_f and its inp_s, and three of them with a
+  0.27 V step over about 1.5 pF give 0.2 mV. With the reference lag, the
+  flash comparators see at most 0.32 mV toward a wrong code against the
+  bench's 1 mV.
+- **Taps sag at fast.** At fast the break taps read 0.1 mV low at the coarse
+  strobe after 0 C. A likely cause, not split out, is leakage of the open
+  segment switches toward VL and VU, which still hold the previous segment.
+
 ## Comparator
 - **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
   unequally between the 1 pF hold side and a 170 kOhm tap. The switches are now
@@ -89,6 +118,23 @@ are from the schematic unless a note says otherwise.
   with them (0.1606 to 0.1605 mV, sample_hold bench on the schematic bank).
   With the extracted bank as load the CI run of commit 7a5da03 reads 0.161 mV
   at slow and 0.135 mV at fast, against 0.2 mV.
+- **Offset and decision benches behind the wrong sources.** They drove t4
+  from 3 kOhm and r1..r3 from 170 kOhm, and every latch started low, so
+  hysteresis was never measured. They now drive t4 from 6.25 kOhm (12.48 and
+  12.50 kOhm in parallel), s4 from 66 kOhm, and r1..r3 from the highest
+  fine taps (62.4, 51.3 and 62.4 kOhm) through a mux NMOS of 0.5/0.13 um.
+  The offset bench finds each threshold once with the latches holding a low
+  decision and checks it with them holding a high one. No hysteresis showed
+  at nominal at its 125 uV resolution, at tt, slow, fast and the four
+  crossings, and one fast mismatch sample showed 0.125 mV on C5 (offset
+  bench, commit ef34963). The decision time at slow moved from 9.43 to
+  9.41 ns. The systematic offset reads in 125 uV steps now, so its small
+  moves (tt 0.156 to 0.1875 mV at 0.40 V) are rounding.
+- **reltol=1e-3 in the offset bench** moved one offset from 0.09 to 0.44 mV
+  and showed 0.44 mV of false hysteresis, so the bench keeps 1e-4. Its
+  operating points always needed gmin stepping, so it skips the direct
+  attempt (`noopiter`), which saved about 100 of 183 solver iterations for
+  each.
 
 ## Comparator bank layout
 The bank is drawn by layout/varlin_comparator_bank.py. Its failures, each
@@ -318,6 +364,90 @@ netlists of the run named.
   at 1e-4 because a control-only run at 1e-3 stopped with 'timestep too small'
   on vdd_seq when the header closed.
 
+- **Routed netlists without their wires.** scripts/gates_to_spice.py read
+  the routed Verilog and DEF but not the SPEF, so the pd, current and wake
+  benches ran stdcells with no wire capacitance. It now lumps each net's
+  total capacitance from 6_final.spef on it (0.269 pF in the always-on block,
+  0.506 pF in the sequencer). With the wires, supply_current read 47.32 uA at
+  tt (vdd 27.31 uA, vref 20.01 uA) and pd 0.838 uA at fast (current and pd
+  benches, single runs on the netlists of commit 071fb3b).
+- **Timing between the blocks.** The code register loads seg and fsel at the
+  edge at which the sequencer clears them, and each block was timed alone on
+  SDC budgets. `flow.py join` now links both routed netlists under one top
+  as the macro joins them and times them in one OpenSTA session a corner,
+  each block with its own SPEF. STA leaves the nets that cross the
+  blocks' boundary unannotated, so each gets its pieces from both SPEFs and
+  the macro's wire estimate as load. strobe_c1 leaves on the falling edge,
+  so its budget is half a period shorter. flow_setup and flow_hold take the
+  worst of the two blocks and the joined session.
+- **Control current cut for margin.** The selects and ladder_en (13 flops)
+  change at four edges a conversion, and their clock now passes the kit's
+  sg13g2_lgcp_1, placed by hand. The sequencer's hold budgets on its outputs
+  are gone, because the joined session checks those paths, and its hold-delay
+  cells went from 43 to 10, which sit on the comparator inputs and awake and
+  switch rarely. Its clock tree is built of buf_1. The vdd share fell from
+  27.31 to 23.50 uA and supply_current from 47.32 to 43.51 uA at tt (current
+  bench, single runs). Most of the 42 delay cells before sat on seg, fsel[3]
+  and load, which switch about twice a conversion, and how much of the
+  3.8 uA came from removing them against gating the clock was not split
+  out. Gating the code register's clock was tried and dropped: the flow added
+  3 delay buffers and 7 hold-delay cells to the always-on block, one of them
+  between gated_fsel[3] and its isolation AND. The flow inserts 3 delay
+  buffers in the sequencer's tree that switch every cycle, to balance the
+  clock gate's latency, and `-delay_buffer_derate 0` did not remove them.
+- **Isolation folded away by synthesis.** yosys dropped the `& awake` of
+  several isolation ANDs because the code register's enable already held it,
+  and three NORs and a mux of the always-on block read gated_seg and
+  gated_fsel3 straight from the switched rail. A drift of those nets once the
+  rail is clamped would turn on both stacks of a gate. The 19 isolation ANDs
+  are now the kit's sg13g2_and2_1 placed by hand. The flow bench counts the
+  always-on cells other than those ANDs that read a gated net, and each gated
+  net that no AND reads, and row unisolated_inputs holds the count at 0. The
+  planted fault control_segment_from_switched_rail takes the segment from
+  gated_seg and gives 3. The flow can rename a port's net in the SPEF, so
+  each port's net is found there by its connections.
+- **pd with the code register full and the switched outputs adrift.** The pd
+  bench entered power-down with code 0, while the kit's flops leak 10 to 15 %
+  more with Q = 1, and never let the gated nets drift. It now converts the
+  centre of code 63 first, and from 100 ns after pd rises it pulls every
+  gated net toward vdd/2 through 10 kOhm. Through 100 kOhm they sat at
+  0.346 V, because the sequencer's output PMOS conduct into the clamped rail.
+  Through 10 kOhm they sit at 0.551 V and lift the rail to 0.164 V. The
+  figure is printed only with code 63 and every held net within 40 to 60 %
+  of vdd. It reads 0.9035 uA at fast, against 0.838 uA with code 0 and no
+  hold (pd bench, single runs on the netlists of commit cd4ee3d).
+- **The header drooped 36 mV at slow with 15 pF.** The header bench runs the
+  routed sequencer with its wires through one conversion behind the header.
+  The deepest droop comes at the clock edge that ends a conversion. The rail
+  now has six cap_cmim plates (22.5 pF), which droop 26.5 mV at slow, 33.6 mV
+  at tt and 42.8 mV at fast. The architecture sets the 30 mV target at slow,
+  where the sequencer's paths have least slack, so row header_droop is held
+  at slow alone. About 34 pF would hold tt and fast to 30 mV too, but would
+  leave the rail about 1 ns of lead over awake at slow in the runt release.
+  The header bench also gives the rail up 21.1 ns after sleep falls at slow,
+  the clamp's pull to 5 % of vdd in 70 to 145 ns, and 77.8 nA through the
+  header when off at fast, taken at the operating point. Averages over windows
+  shorter than a clock period with the clock running read up to 349 nA, which
+  is clock feedthrough and not leakage (header bench, commit c795d66).
+- **Wake at one release phase only.** The wake bench released pd 21 ns into
+  clk high. Bisected at slow with a deck that stops after awake, the runt
+  first edge still clocked the synchronizer with pd released 0.40 ns before
+  the clk fall and did not at 0.35 ns, where awake came a cycle later and the
+  rail led it by 80.2 ns. At 0.4 ns the lead was 17.8 ns. The bench now
+  releases pd three times: 10 ns before a clk fall, 0.6 ns before one (0.2 ns
+  inside the bisected edge at slow, and the other corners' gates are faster)
+  and 2 ns after one. The first two stop at awake and the third runs to its
+  first valid code, which must be the new one. Every release takes the same
+  count of clk edges from awake to valid, so the first two wake times are
+  their release to awake plus the third's awake to valid. Three releases run
+  to valid took over 29 CPU-minutes at slow and were not kept. The clk-low
+  release gives the longest wake and the runt release the shortest rail lead.
+- **Time step near the clk fall.** With a 1 ns maximum step, slow runs that
+  released pd 0.3, 0.35 and 0.8 ns before the fall stopped on 'timestep too
+  small' at about 131 ns, while the rail came up. With 0.25 ns they ran, at
+  about 15 % more time, and reltol=1e-3 failed. The wake and header benches
+  keep reltol=1e-4 with a 0.25 ns step.
+
 - **make deleted the flow's timing reports** at the end of the clean-clone run
   of commit d4dac88, as intermediate files of the pattern rules, although the
   flow bench reads them. A second `make test` in the same tree would have
@@ -329,6 +459,25 @@ netlists of the run named.
   charge now comes from its routed netlist alone (4.4 CPU-minutes), the
   analog core's from the 17 conversions that the bench runs anyway, and the
   core's power-down current from an operating point.
+- **Four of the model's parameters came from no simulation.** Hold tau,
+  pedestal and droop and the decision time kept the values written in the
+  model. The model bench now runs the sample_hold and decision decks at each
+  nominal corner and passes their figures on: tau, the mean signed pedestal
+  and droop of the three levels, and the worst decision time (tt: 11.4 ns,
+  -5.3 uV, -3.3 uV/us, 5.48 ns; slow: 12.6 ns, -0.085 mV, -0.061 mV/us,
+  9.43 ns; model bench, commit b17d632). This adds 36 to 43 CPU-seconds a
+  corner. Mismatch samples keep the built-in values for these four. Each
+  shifts every code edge alike, while missing codes come from the
+  comparators' thresholds relative to each other, so a sample's own
+  simulation of them was not worth 30 more block runs.
+- **INL and DNL against the piecewise-linear converter** read 0.106 and
+  0.094 LSB at nominal, at tt and slow alike, which is the ramp's step of
+  about 0.1 LSB.
+- **The model's offset runs broke on the offset bench's new search.** The
+  model bench reuses that search at both levels in one run with a narrower
+  range. The search now resets the circuit before its high-start steps,
+  which undid the model's `alter` of the level, so the level is now a
+  parameter of the circuit.
 
 ## Corners and crossings
 CI runs tt, slow (ss, 1.08 V, -20 C, passives wcs) and fast (ff, 1.32 V,
