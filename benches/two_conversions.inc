@@ -2,7 +2,7 @@
 xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varlin_cosim
 vpowerdown pd_source 0 0
 
-.tran 0.1n 2320n 0 1n
+.tran 0.1n 2320n 0 2n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(temperature)
 
 * FAR CODE, THEN THE CODE UNDER TEST

@@ -271,6 +271,61 @@ design and the test or run that exercises its failing case. The findings cite
        piecewise-linear converter's own code. The old sequence read one
        code off at six of the seven breaks at slow. The same points run at
        the four crossings of make crossings.
+   * - M2
+     - The pd, current and wake benches ran the routed control without its
+       wires, 0.27 pF in the always-on block and 0.48 pF in the sequencer,
+       and no timing run joined the two blocks, whose paths between them
+       held only on SDC budgets. With the wires, supply_current read
+       47.4 uA at tt against 50 uA, a margin of 5 %.
+     - Serious
+     - Each net of the routed netlists carries its capacitance from the
+       flow's SPEF. The flow bench times both routed blocks joined as in
+       the macro, each with its own SPEF, at slow and fast, and flow_setup
+       and flow_hold take the worst of the blocks and of the joined paths.
+       The sequencer's selects and ladder_en run behind the kit's clock
+       gate, and its hold budgets on the outputs that the joined timing
+       checks are gone, which took its hold-delay cells from 43 to 10.
+     - Benches pd, current and wake on the netlists with their wires, and
+       bench flow (rows flow_setup and flow_hold with the joined paths).
+       supply_current read 43.51 uA at tt in a single current run.
+   * - M3
+     - yosys folded the isolation AND of the code register's data path into
+       its enable, so three NORs and a mux of the always-on block read
+       gated_seg and gated_fsel3 from the switched rail. Pulled toward
+       mid-rail once the rail is clamped, they sat at 0.12 V and the pd
+       bench read 1.178 uA at fast.
+     - Serious
+     - The 19 isolation ANDs are the kit's sg13g2_and2_1, placed by hand as
+       the clock stop is, and no other always-on cell reads a gated net.
+     - Bench flow (row unisolated_inputs, with the planted fault
+       control_segment_from_switched_rail, which gives 3), and bench pd,
+       which holds every gated net near mid-rail through 10 kOhm once the
+       rail is clamped (0.9035 uA at fast in a single run).
+   * - M4
+     - Wake and rail_lead came from one release phase, 21 ns into clk
+       high. Released 0.3 ns before the clk fall at slow, the runt did not
+       clock the synchronizer, and released with clk low the first valid
+       comes a cycle later.
+     - Serious
+     - At slow the runt still clocks the synchronizer with pd released
+       0.40 ns before the fall and not at 0.35 ns. The wake bench releases
+       pd 10 ns before a fall, 0.6 ns before one and 2 ns after one, every
+       corner. wake is the largest of the three and rail_lead the
+       smallest.
+     - Bench wake (rows wake and rail_lead, every corner). The clk-low
+       release gives the largest wake and the runt release the smallest
+       rail lead.
+   * - M5
+     - The model's hold tau, pedestal, droop and decision time kept the
+       values written in the model, while the rest of its parameters came
+       from block simulations.
+     - Moderate
+     - The model bench runs the sample_hold and decision decks at the
+       corner it runs and passes their figures to the model. Mismatch
+       samples keep the built-in values for these four, because they shift
+       every code edge alike.
+     - Bench model (rows model_agreement, duty_cycled_current and
+       missing_codes), whose nominal run prints the four figures it used.
    * - M6
      - The offset and decision benches drove t4 from 3 kOhm and r1..r3
        from 170 kOhm, against about 6.25 kOhm and at most 62.5 kOhm plus
@@ -284,6 +339,13 @@ design and the test or run that exercises its failing case. The findings cite
      - Benches offset (rows offset_sigma and systematic_offset) and
        decision (row decision_time). No hysteresis showed at nominal at
        the 125 uV resolution at any corner or crossing.
+   * - M7
+     - The pd bench entered power-down with code 0 in the register, while
+       the kit's flops leak 10 to 15 % more with Q = 1.
+     - Minor
+     - The pd bench converts the centre of code 63 first and prints its
+       figure only when the register holds 63.
+     - Bench pd (row pd_current at fast).
    * - M8
      - The datasheet said the header's 15 pF of MIM could lie over the
        logic, while MIM sits between Metal5 and TopMetal1, where the
@@ -291,6 +353,16 @@ design and the test or run that exercises its failing case. The findings cite
      - Minor
      - The datasheet states only what is drawn.
      - Read in the datasheet's layout section.
+   * - M9
+     - The header's sizing figures came from decks that are not in the
+       project, and the clamp was an estimate.
+     - Minor
+     - A header bench runs the routed sequencer with its wires through one
+       conversion behind the header. 15 pF drooped 36 mV at slow, so the
+       rail now has 22.5 pF. The switch's comments cite that bench.
+     - Bench header (row header_droop at slow, 30 mV, the architecture's
+       target). It also prints the peak currents, the rail's rise after
+       sleep falls, the clamp's pull-down and the off current.
    * - M10
      - The kickback bench's operating point converged only through
        ngspice's transient fallback at slow, which leaves floating nodes

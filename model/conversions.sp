@@ -21,7 +21,7 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 .options reltol=1e-3
 
 * The 17th valid comes at about 17.28 us.
-.tran 0.1n 17320n 0 1n
+.tran 0.1n 17320n 0 2n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(temperature) i(vsupply) i(vref_meter)
 
 .control
