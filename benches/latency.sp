@@ -18,7 +18,7 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 * Default tolerance, as in the conversion bench, where reltol=1e-4 gave the same code at
 * all 17 temperatures and three corners.
 .options reltol=1e-3
-.tran 0.1n 4400n 0 2n
+.tran 0.1n 4400n 0 1n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(xdut.sample)
 
 .control
