@@ -154,7 +154,7 @@ design and the test or run that exercises its failing case. The findings cite
      - Serious
      - The sequencer is its own block in the stock flow, with its VDD pin on
        the switched rail vdd_seq behind varlin_power_switch, a hand-written
-       16 um PMOS header with 15 pF of cap_cmim on the rail and an NMOS clamp
+       16 um PMOS header with 15 pF of cap_cmim on the rail (22.5 pF since M9) and an NMOS clamp
        that grounds the rail in power-down. The always-on block drives the
        header's gate, and AND gates with awake hold the sequencer's outputs.
      - Benches pd (row pd_current), current (row supply_current) and wake

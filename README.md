@@ -26,62 +26,70 @@ picks one of four sub-segments. Five comparators do the work of fourteen.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit d4dac88
+Every figure below comes from one `.ci/run` in a clean clone of commit 09f039f
 on 25 December 2026. In signoff/varlin.toml the comparator bank is extracted
 from its drawn layout (capacitance only) and every other analog block is its
 schematic: kit transistors, resistors and capacitors with estimated wire loads
-between the blocks. The control runs in co-simulation in the conversion,
-latency, codes and kickback benches. In the wake, pd and current benches it is
-the routed netlist of both control blocks from the stock OpenROAD flow, with
-their fill, on the kit's stdcell transistors behind the hand-written power
-switch. The datasheet, doc/datasheet.md, gives the same figures with their
-conditions.
+between the blocks. The control runs in co-simulation in the conversion, step,
+latency, codes and kickback benches. In the wake, pd, current and header
+benches it is the routed netlist of the control blocks from the stock OpenROAD
+flow, with their fill and each net's capacitance from the flow's SPEF, on the
+kit's stdcell transistors behind the hand-written power switch. The datasheet,
+doc/datasheet.md, gives the same figures with their conditions.
 
 | Row | Limit | Result | Worst at | Status | Source |
 |---|---|---|---|---|---|
 | convert_typical, 17 temperatures at typical | at most 2 C | 0.625 C | every temperature | met | extracted bank |
 | temperature_error, 17 temperatures, every corner | at most 2 C | 0.625 C | every run | met | extracted bank |
+| step_error, 1 mV on the unsafe side of each inner break after the far end | 0 LSB | 0 LSB | every run | met | extracted bank |
 | latency, end of sample to code | at most 1000 ns | 875.1 ns | slow | met | extracted bank |
-| wake, pd release to the first valid code | at most 2000 ns | 1105.3 ns | slow | met | extracted bank, routed control |
-| offset_sigma, 30 samples at vcm 0.07 and 0.40 V, tt, slow and fast | at most 3 mV | 2.32 mV | fast, 0.07 V | met | extracted bank |
-| pd_current, clock running | at most 1 uA | 0.837 uA | fast | met | extracted bank, routed control |
-| supply_current, 1 MS/s | at most 50 uA | 45.2 uA | tt | met | extracted bank, routed control |
+| wake, pd release to the first valid code, three release phases | at most 2000 ns | 1156.0 ns | slow, clk low | met | extracted bank, routed control |
+| offset_sigma, 30 samples at vcm 0.07 and 0.40 V, tt, slow and fast | at most 3 mV | 2.24 mV | fast, 0.07 V | met | extracted bank |
+| pd_current, clock running, code 63 held, switched outputs near mid-rail | at most 1 uA | 0.904 uA | fast | met | extracted bank, routed control |
+| supply_current, 1 MS/s | at most 50 uA | 43.6 uA | tt | met | extracted bank, routed control |
 | model_agreement, 17 temperatures | at most 1 LSB | 0 LSB | tt | met | model against the extracted bank |
-| duty_cycled_current, 1 kS/s (stretch) | at most 1 uA | 0.08 uA | tt | met | model |
-| missing_codes, 30 mismatch samples (stretch) | none | 6 | 7 of 30 samples lose codes | missed, gates nothing | model |
+| duty_cycled_current, 1 kS/s (stretch) | at most 1 uA | 0.088 uA | tt | met | model |
+| missing_codes, 30 mismatch samples (stretch) | none | 3 | 4 of 30 samples lose codes | missed, gates nothing | model |
 | logic_bench | no failure | 0 | | met | control RTL around the model |
 | logic_reset | no unknown output | 0 | | met | control RTL |
 | flow_routing | no violation | 0 | | met | stock OpenROAD flow |
-| flow_setup, slow and fast Liberty, 5 % derate | at least 0 ns | 2.64 ns | | met | stock OpenROAD flow |
-| flow_hold, slow and fast Liberty, 5 % derate | at least 0 ns | 0.0553 ns | | met | stock OpenROAD flow |
+| flow_setup, both blocks and the paths between them, slow and fast Liberty, 5 % derate | at least 0 ns | 2.61 ns | | met | stock OpenROAD flow, joined timing |
+| flow_hold, the same | at least 0 ns | 0.0705 ns | | met | stock OpenROAD flow, joined timing |
+| unisolated_inputs, always-on cells reading the switched rail | 0 | 0 | | met | routed always-on block |
 | sub_ladder_load | at most 0.1 C | 0.0703 C | fast | met | schematic |
 | segment_codes, codes 56 to 63 from their centres | 0 LSB | 0 LSB | tt | met | extracted bank |
-| kickback, on vhold, S4 and r1..r3 at each strobe | at most 0.5 mV | 2.79 mV | fast | missed, pending | extracted bank |
-| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | 0.295 mV | | met | extracted bank |
-| systematic_offset, worst of the five at nominal | at most 0.5 mV | 0.156 mV | | met | extracted bank |
-| rail_lead, switched rail up before awake rises | at least 0 ns | 27.2 ns | slow | met | routed control |
+| kickback, on vhold, S4 and r1..r3 at each strobe, 0 and 80 C | at most 0.5 mV | 3.55 mV | fast, 0 C | missed, pending | extracted bank |
+| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | 0.450 mV | tt, 80 C | met | extracted bank |
+| systematic_offset, worst of the five at nominal | at most 0.5 mV | 0.1875 mV | | met | extracted bank |
+| rail_lead, switched rail up before awake rises, three release phases | at least 0 ns | 12.3 ns | slow, runt | met | routed control |
+| header_droop, switched rail under the sequencer's clock edges | at most 30 mV | 27.2 mV | slow | met | routed sequencer |
 | hold_tau | at most 16 ns | 12.6 ns | slow | met | extracted bank as load |
-| hold_pedestal | at most 0.5 mV | 0.293 mV | | met | extracted bank as load |
-| hold_droop | at most 0.2 mV | 0.161 mV | | met | extracted bank as load |
+| hold_pedestal | at most 0.5 mV | 0.293 mV | slow | met | extracted bank as load |
+| hold_droop | at most 0.2 mV | 0.161 mV | slow | met | extracted bank as load |
 
 The same run's signoff/varlin_bank.toml, on the drawn bank alone, ends SIGNOFF
 PASS: zero DRC errors, an LVS match, extraction, an area of 11430 um2, the
 planted layout fault caught by LVS, and a decision time at slow with 1 mV of
-overdrive at 0.40 V of 9.43 ns against 10 ns (the bank's own row,
-extracted). `make layout-rules` found no marker of our own LU.b and wide-metal
-rules. The planted faults are caught: in signoff/varlin.toml the sub ladder
-given its unit resistance as its total (row sub_ladder_load), two crossed
-segment selects in the multiplexer, which the model's parameters do not see
-(row model_agreement), and the code register loaded without done (row
-logic_bench), and in signoff/varlin_bank.toml two swapped flash references
-(LVS).
+overdrive at 0.40 V of 9.41 ns against 10 ns, with each input behind its built
+source impedance (the bank's own row, extracted). `make layout-rules` found no
+marker of our own LU.b and wide-metal rules. The planted faults are caught: in
+signoff/varlin.toml the sub ladder given its unit resistance as its total (row
+sub_ladder_load), two crossed segment selects in the multiplexer, which the
+model's parameters do not see (row model_agreement), the code register loaded
+without done (row logic_bench) and the segment taken straight from the switched
+rail in the always-on block (row unisolated_inputs), and in
+signoff/varlin_bank.toml two swapped flash references (LVS).
 
 The kickback row is missed and stays on the pending list with its figure, its
 split and the eight recorded attempts in the design notes. The stretch row
-missing_codes reads 6 in the worst of 30 mismatch samples: with an
+missing_codes reads 3 in the worst of 30 mismatch samples: with an
 offset sigma of about 2 mV against an LSB of 3.5 to 4.5 mV near the ends of
 the range, a few samples lose codes. The verdict of signoff/varlin.toml is
 SIGNOFF OPEN.
+
+The run took 239.0 CPU-minutes and 3553 s of wall time on 8 cores, over the
+3 CPU-hours that CI is allowed so that a 2-core machine finishes in time. An
+earlier run of nearly the same code (commit 8405c1d) took 201.4 CPU-minutes. The design notes give each bench's share and what was cut.
 
 ## Use
 
@@ -93,7 +101,7 @@ Two commands cover the usual work:
 | `make test` | builds everything from source (ladders, co-simulation library, both control blocks through the stock OpenROAD flow, the model, the bank's GDS), runs the Python tests and our own layout rules, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make flow` | takes varlin_control and varlin_sequencer through the stock flow in build/flow/ and writes their routed netlists as SPICE |
 | `make layout` | writes the comparator bank's GDS to build/layout/ |
-| `make crossings` | runs the shortest bench of each block, the conversion and the latency at four crossings of the specification's ranges, outside CI |
+| `make crossings` | runs the shortest bench of each block, the conversion, the step and the latency at four crossings of the specification's ranges, outside CI |
 | `make plots` | redraws the layout picture, the transfer and error curves and the wake-up diagram in doc/plots/ from the runs of the last `make test` |
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Its last

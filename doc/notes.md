@@ -279,6 +279,11 @@ reads 0.625 C at slow and 80 C with attempt 7. Attempts 6 and 7 were not taken
 into the design, because neither meets the row and 7 costs 22 % of the bank's
 area. The row stays on the pending list with its figure.
 
+The row now runs at 0 and 80 C, the points of hold_residual, so that the two
+rows share their runs. It reads 3.55 mV at fast and 0 C, 3.00 mV at tt and
+0 C and 2.79 mV at fast and 80 C (clean-clone run of commit 8405c1d), again
+largest on r1..r3 at the fine strobe, with r2 rising 3.55 mV at fast and 0 C.
+
 ## Sample-and-hold
 - **Pedestal of 0.52 mV at tt and 0.74 mV at fast at 0.07 V**, with half-size
   dummies. Behind the bridge's 4.6 kOhm the switch input is a weak node, so
@@ -499,8 +504,13 @@ with the extracted bank (6 um tail) and every other block as schematic.
 | systematic offset, 0.07 / 0.40 V (mV) | 0.09 / 0.16 | 0.09 / 0.16 | 0.16 / 0.16 | 0.09 / 0.09 | 0.5 |
 | conversion error at 0, 40, 80 C (C) | 0.625 | 0.625 | 0.625 | 0.625 | 2 |
 | latency (ns) | 875.06 | 875.06 | 875.06 | 875.06 | 1000 |
+| step codes at 10 to 70 C | 8 16 24 31 39 47 55 | 8 16 24 31 39 47 55 | 8 16 24 31 39 47 55 | 8 16 24 31 39 47 55 | the converter's own |
+| decision with the built sources (ns) | 5.99 | 5.46 | 3.93 | 9.96 | 10 |
 
-Every block works at every crossing and every figure holds. The decision at
+The last two rows come from the step and decision benches of commit b438c80
+and e09f849, run once at each crossing with the new sequence and the built
+source impedances. The step codes are those of the piecewise-linear converter
+at every break. Every block works at every crossing and every figure holds. The decision at
 slow transistors with fast passives is the closest, at 9.98 ns against the
 bank's 10 ns, and slower than the slow corner itself (9.43 ns). Its MIM
 sampling capacitors are at bcs, but the cause was not split out. The command for each row is in the crossings
@@ -526,50 +536,90 @@ holds no comparator.
   same codes and a latency of 875 ns at slow, in 7271 time points against
   13996 at tt and 80 C. The kickback, pd and current benches keep 0.25 ns,
   because their figures are peaks and averages over edges.
-- **Operating points of the co-simulated benches converge only through
-  ngspice's transient fallback** (signoff notes it for conversion, latency,
-  wake and kickback). The comparators' NOR latches may start mid-rail, which
-  costs current but no decision, because every latch is written at its first
-  strobe and the first code that a bench reads comes after all five have
-  fired.
+- **Operating points that converged only through ngspice's transient
+  fallback.** signoff noted it for the conversion, latency, wake and kickback
+  benches, which leaves latches and floating nodes unsettled. In the kickback
+  bench at slow, vhold, the segment ends, the sub ladder and the flash
+  references all float after reset, behind open switches with too little
+  leakage for gmin stepping. They now start discharged (.ic), and the operating
+  point converges by gmin stepping at every corner. The first conversion then
+  tracks vhold from 0 V, and hold_residual rose from 0.295 to 0.450 mV at tt
+  and 80 C, where the sampled nodes behind the comparators' input filters lag
+  vhold at the hold edge (kickback bench, single runs before and after, commit
+  898b017). The latches are not given a state, because the extracted bank
+  renames their nodes inside the core, where signoff does not map them, and
+  each is written at its first strobe. No run log of the clean-clone run of
+  commit 8405c1d holds the fallback, in any bench.
 
 ## CI time
-The whole `.ci/run` in a clean clone of commit d4dac88 with an empty HOME, on
-25 December 2026 on 8 cores, took 2240 s of wall time and 156.5 CPU-minutes
-(bash `times`, user and system of everything it ran), inside the 3 CPU-hours
-that CI allows, so that a 2-core machine needs about 78 minutes. The
-minutes of each bench below are the sum over its runs of the time from writing
-each run's deck to the last write of its log, while six ran side by side, so
-they are wall time and only approximate CPU time.
+The whole `.ci/run` in a clean clone with an empty HOME, on 8 cores, took
+156.5 CPU-minutes (2240 s of wall time) at commit d4dac88. With the repairs
+of the review of the drawn bank, the routed control and the model it took
+201.4 CPU-minutes (2902 s) at commit 8405c1d and 239.0 CPU-minutes (3553 s)
+at commit 09f039f (bash `times`, user and system of everything it ran). That
+is over the 3 CPU-hours that CI allows, which a 2-core machine needs to finish
+within 120 minutes. The two runs of nearly the same code differ by 19 %, with
+the offset, wake and model benches taking 15 to 40 % longer in the second, so
+the machine's speed varied between them. The minutes of each bench below are the sum over its runs
+of the time from writing each run's deck to the last write of its log, while
+six ran side by side, so they are wall time and only approximate CPU time.
 
-| Bench | Runs | Minutes, commit 7a5da03 | Minutes, commit 0148ba1 | Minutes, commit d4dac88 |
-|---|---|---|---|---|
-| codes | 8 | 7 | 8 | 4 |
-| conversion | 51 | 47 | 40 | 30 |
-| current | 1 | 19 | 9 | 7 |
-| flow | 1 | none | 0 | 0 |
-| kickback | 9 |  | 9 | 7 |
-| latency | 1 |  | 2 | 1 |
-| loading | 3 |  | 0 | 0 |
-| logic | 1 | none | 0 | 0 |
-| model | 31 | none | 27 | 19 |
-| offset | 186 | 47 | 63 | 44 |
-| pd | 1 | 8 | 8 | 7 |
-| sample_hold | 3 |  | 0 | 1 |
-| wake | 3 |  | 22 | 23 |
-| whole CI, CPU-minutes | | 145 | 188 | 156.5 |
+| Bench | Runs | Minutes, commit 7a5da03 | Minutes, commit d4dac88 | Minutes, commit 8405c1d | Minutes, commit 09f039f |
+|---|---|---|---|---|---|
+| codes | 8 | 7 | 4 | 4 | 4 |
+| conversion | 51 | 47 | 30 | 29 | 29 |
+| current | 1 | 19 | 7 | 6 | 9 |
+| header | 1 | | | 4 | 5 |
+| kickback | 9, then 6 | | 7 | 4 | 5 |
+| latency | 1 | | 1 | 1 | 1 |
+| model | 31 | none | 19 | 23 | 32 |
+| offset | 186 | 47 | 44 | 52 | 61 |
+| pd | 1 | 8 | 7 | 7 | 9 |
+| step | 21 | | | 11 | 11 |
+| wake | 3 | | 23 | 38 | 44 |
+| whole CI, CPU-minutes | | 145 | 156.5 | 201.4 | 239.0 |
 
-The run of commit 7a5da03 had the co-simulated wake and the yosys netlist in
-the pd and current benches, and no model, logic or flow bench. Its kickback,
-wake, latency, sample_hold and loading benches took 14 minutes together. The run of
-commit 0148ba1 ran eight simulations at a time and failed at the gate-level
-wake at slow, whose operating point found no solution with the final
-placement. The conversion, codes, latency, pd and current decks now run at
-ngspice's default tolerance, the wake converts once after release, and signoff
-runs six simulations at a time.
+The flow, logic, loading and sample_hold benches take under a minute each. The
+four faults took 545 s at commit 8405c1d, most of it the crossed multiplexer
+selects, which rerun the model's 17 conversions.
 
-The offset bench takes 9 bisection steps over +-16 mV, so its last step is
-31 uV. It alters its sources instead of resetting the circuit, and limits its
-step to 0.5 ns after the decision. It bisects all five comparators in each
-run, so the systematic-offset row costs no runs of its own beyond its six
-nominal ones. Alone on the machine a sample takes about 8.5 s.
+What the repairs added, at commit 8405c1d against d4dac88:
+- step, 21 conversions for the step_error row (11 minutes).
+- wake, three release phases in a deck of 1820 ns with a 0.25 ns step, where
+  one release in 1320 ns with a 1 ns step ran before (38 against 23 minutes).
+- offset, a search after each decision state (10 simulations a run against 9)
+  behind the built sources (52 against 44 minutes).
+- model, the sample_hold and decision decks at nominal and the two-state
+  offset search in each mismatch sample (23 against 19 minutes).
+- header, the routed sequencer through one conversion at slow (4 minutes).
+
+Cuts made, each with the figures it moved:
+- The kickback row runs at 0 and 80 C, the points of hold_residual, so the
+  two rows share 6 runs in place of 9. Its figure rose from 2.79 mV (fast,
+  75 C) to 3.55 mV (fast, 0 C).
+- The conversion, step and codes decks and the model's conversion transient
+  take steps of up to 2 ns instead of 1 ns. A conversion at tt and 80 C gave
+  the same code in 27.9 CPU-seconds against 32.7 s. The clean-clone run of commit 09f039f gave the same figure in every row as that of commit 8405c1d, but for the duty-cycled current's sixth digit, while its conversion runs summed to 29 minutes in both. The latency
+  deck was cut the same way first, and the clean-clone run of commit ee312ee
+  failed in pytest, where the latency measurement's tests read 899 against
+  900 ns: the stand-in's edges are B-source steps, which set no breakpoint, so
+  the crossing came out one step late. The latency deck keeps 1 ns.
+- Tried and not kept: the offset bench with `gminsteps=1`, with a 14 or 16 ns
+  transient a step, and with a 1 ns step limit, which all took the same time
+  within the machine's noise, and with `rshunt`, which took five times as long.
+  Its time goes into the operating point that each step solves afresh, about
+  0.7 of 1.4 s. Four or six simulations side by side took the same CPU time
+  as one alone (14.1 against 14.1 to 14.6 s), so fewer jobs at a time would
+  not help.
+
+Still to cut, in order of size: a search in the offset bench that continues
+one transient between its steps instead of solving a new operating point, the
+wake's early release (about 250 of its 1820 ns), whose wake and rail lead lie
+inside those of the other two in every run so far, and a coarser offset search
+in the model's mismatch samples, which serve the stretch row alone.
+
+The offset bench bisects all five comparators in each run, so the
+systematic-offset row costs no runs of its own beyond its six nominal ones.
+Each run takes 8 steps over +-16 mV with the latches holding a low decision,
+to a last interval of 125 uV, and two or more with them holding a high one.
+Alone on the machine a run takes about 14 s.
