@@ -1,7 +1,7 @@
 VARLIN power switch under the routed sequencer's clock edges
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/varlin_power_switch.spice
 .include build/flow/varlin_sequencer.spice
+* The routed netlist includes the kit's stdcells, which the control gates below use too.
 
 * SUPPLIES
 * The meters split the header's own current from the sequencer's, which the

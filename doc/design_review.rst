@@ -287,7 +287,8 @@ design and the test or run that exercises its failing case. The findings cite
        checks are gone, which took its hold-delay cells from 43 to 10.
      - Benches pd, current and wake on the netlists with their wires, and
        bench flow (rows flow_setup and flow_hold with the joined paths).
-       supply_current read 43.51 uA at tt in a single current run.
+       supply_current read 43.6 uA at tt in the clean-clone run of commit
+       09f039f.
    * - M3
      - yosys folded the isolation AND of the code register's data path into
        its enable, so three NORs and a mux of the always-on block read
@@ -300,7 +301,8 @@ design and the test or run that exercises its failing case. The findings cite
      - Bench flow (row unisolated_inputs, with the planted fault
        control_segment_from_switched_rail, which gives 3), and bench pd,
        which holds every gated net near mid-rail through 10 kOhm once the
-       rail is clamped (0.9035 uA at fast in a single run).
+       rail is clamped (0.904 uA at fast in the clean-clone run of commit
+       09f039f).
    * - M4
      - Wake and rail_lead came from one release phase, 21 ns into clk
        high. Released 0.3 ns before the clk fall at slow, the runt did not

@@ -18,31 +18,23 @@ def step(tmp_path, tbreak, first, second, valids=2):
     return figures(run_deck("step.sp", tmp_path, params))
 
 
-# BREAKS FROM 40 C UP
-# 1 mV below the break, after 0 C, is the top code of the segment below.
-@pytest.mark.parametrize("tbreak, expected", [(40, 31), (60, 47), (70, 55)])
-def test_below_break_known_code(tmp_path, tbreak, expected):
-    found = step(tmp_path, tbreak, 0, expected)
-    assert found["far_c"] == [0]
+# KNOWN CODES
+# 1 mV below a break from 40 C up, after 0 C, is the top code of the segment below. 1 mV
+# above a break under 40 C, after 80 C, is the bottom code of the segment above.
+@pytest.mark.parametrize("tbreak, far, expected", [
+    (40, 0, 31), (60, 0, 47), (70, 0, 55), (10, 80, 8), (20, 80, 16), (30, 80, 24)])
+def test_known_code(tmp_path, tbreak, far, expected):
+    found = step(tmp_path, tbreak, 0 if far == 0 else 63, expected)
+    side = -1 if far == 0 else 1
+    assert found["far_c"] == [far]
     assert found["ideal_code"] == [expected]
     assert found["code_error_lsb"] == [0]
-    assert found["test_mv"][0] == pytest.approx(500*ratio(tbreak) - 1, abs=1e-3)
+    assert found["test_mv"][0] == pytest.approx(500*ratio(tbreak) + side, abs=1e-3)
 
 
 @pytest.mark.parametrize("second, error", [(48, 1), (46, 1), (49, 2)])
 def test_below_break_both_sides(tmp_path, second, error):
     assert step(tmp_path, 60, 0, second)["code_error_lsb"] == [error]
-
-
-# BREAKS UNDER 40 C
-# 1 mV above the break, after 80 C, is the bottom code of the segment above.
-@pytest.mark.parametrize("tbreak, expected", [(10, 8), (20, 16), (30, 24)])
-def test_above_break_known_code(tmp_path, tbreak, expected):
-    found = step(tmp_path, tbreak, 63, expected)
-    assert found["far_c"] == [80]
-    assert found["ideal_code"] == [expected]
-    assert found["code_error_lsb"] == [0]
-    assert found["test_mv"][0] == pytest.approx(500*ratio(tbreak) + 1, abs=1e-3)
 
 
 @pytest.mark.parametrize("second, error", [(17, 1), (15, 1)])
