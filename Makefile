@@ -39,6 +39,7 @@ crossings: build
 	$(SIGNOFF) sim scripts/crossings.toml offset --corner $(CROSSINGS) --samples 0 --at vcm=0.07,0.4 -j $(CROSSING_JOBS) --out build/crossings/offset
 	$(SIGNOFF) sim scripts/crossings.toml conversion --corner $(CROSSINGS) --at tsense=0,40,80 -j $(CROSSING_JOBS) --out build/crossings/conversion
 	$(SIGNOFF) sim scripts/crossings.toml step --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings/step
+	$(SIGNOFF) sim scripts/crossings.toml sleep_step --corner $(CROSSINGS) -j $(CROSSING_JOBS) --out build/crossings/sleep_step
 
 # PLOTS
 # The datasheet's curves are drawn from the runs that make test leaves in build/signoff,

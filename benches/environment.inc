@@ -6,6 +6,12 @@
 * Temperature at the centre of a code, from the break taps and the uniform sub-segments.
 .func code_ratio(c) {ratio(10*floor(c/8)) + (c - 8*floor(c/8) + 0.5)/8*(ratio(10*floor(c/8) + 10) - ratio(10*floor(c/8)))}
 .func code_temp(c) {temp_of_ratio(code_ratio(c))}
+* The piecewise-linear converter's own code of a bridge ratio: the segment between the
+* break ratios, then eight uniform sub-segments.
+.func segment_of(x) {(x >= ratio(10) ? 1 : 0) + (x >= ratio(20) ? 1 : 0) + (x >= ratio(30) ? 1 : 0)
++ + (x >= ratio(40) ? 1 : 0) + (x >= ratio(50) ? 1 : 0) + (x >= ratio(60) ? 1 : 0) + (x >= ratio(70) ? 1 : 0)}
+.func converter_code(x) {8*segment_of(x)
++ + floor(8*(x - ratio(10*segment_of(x)))/(ratio(10*segment_of(x) + 10) - ratio(10*segment_of(x))))}
 
 * SUPPLIES
 vsupply vdd 0 {vdd}

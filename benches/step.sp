@@ -16,15 +16,7 @@ VARLIN conversion 1 mV on the unsafe side of one break after the far end of the 
 vtemperature temperature 0 pwl(0 {tfar} 700n {tfar} 720n {tsense})
 
 * IDEAL CODE
-* The piecewise-linear converter's own code of the test point: the segment between the break
-* ratios of the bridge equation, then eight uniform sub-segments.
-.param segment = {(test_ratio >= ratio(10) ? 1 : 0) + (test_ratio >= ratio(20) ? 1 : 0)
-+ + (test_ratio >= ratio(30) ? 1 : 0) + (test_ratio >= ratio(40) ? 1 : 0)
-+ + (test_ratio >= ratio(50) ? 1 : 0) + (test_ratio >= ratio(60) ? 1 : 0)
-+ + (test_ratio >= ratio(70) ? 1 : 0)}
-.param segment_low = {ratio(10*segment)}
-.param segment_high = {ratio(10*segment + 10)}
-.param ideal_code = {8*segment + floor(8*(test_ratio - segment_low)/(segment_high - segment_low))}
+.param ideal_code = {converter_code(test_ratio)}
 .csparam expected = {ideal_code}
 .csparam test_mv = {1000*vref*test_ratio}
 .csparam far = {tfar}
