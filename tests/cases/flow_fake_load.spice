@@ -1,12 +1,13 @@
 * Stand-in for the gate-level macro in tests of the current measurements. It draws
-* fake_supply from vdd and fake_reference from vref (in amperes), and its sample node
-* is high from 281 to 406 ns and, when fake_samples is 2, again from 1281 to 1406 ns.
-* Its code is fake_code from 1281 ns, and each switched output leaks to ground through
-* fake_leak, or gated_seg3 alone through fake_seg3_leak.
+* fake_supply from vdd, or fake_held_supply from 1700 ns, and fake_reference from vref
+* (in amperes). Its sample node is high from 281 to 406 ns and, when fake_samples is 2,
+* again from 1281 to 1406 ns. Its code is fake_code from 1281 ns, and each switched output
+* leaks to ground through fake_leak, or gated_seg3 alone through fake_seg3_leak to
+* fake_seg3_level volts.
 .subckt varlin vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd vss
-rsupply vdd vss {1.2/fake_supply}
 rreference vref vss {0.5/fake_reference}
 .func step(t0) {time > t0 ? 1 : 0}
+bsupply vdd vss i = {fake_supply + (fake_held_supply - fake_supply)*step(1700n)}
 bsample sample vss v = {vdd*(step(281n) - step(406n) + (fake_samples > 1.5)*(step(1281n) - step(1406n)))}
 rvalid valid vss 1G
 .func bit(k) {vdd*step(1281n)*(floor(fake_code/2^k) - 2*floor(fake_code/2^(k + 1)))}
@@ -24,7 +25,8 @@ rgated_strobe_f gated_strobe_f vss {fake_leak}
 rgated_seg0 gated_seg0 vss {fake_leak}
 rgated_seg1 gated_seg1 vss {fake_leak}
 rgated_seg2 gated_seg2 vss {fake_leak}
-rgated_seg3 gated_seg3 vss {fake_seg3_leak}
+rgated_seg3 gated_seg3 seg3_level {fake_seg3_leak}
+vseg3_level seg3_level vss {fake_seg3_level}
 rgated_seg4 gated_seg4 vss {fake_leak}
 rgated_seg5 gated_seg5 vss {fake_leak}
 rgated_seg6 gated_seg6 vss {fake_leak}
