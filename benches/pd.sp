@@ -67,9 +67,8 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 * switched output must sit between 40 and 60 % of vdd. They settle near 42 % rather than at
 * half, because the clamped rail (0.16 V at fast) draws them down through the output PMOS.
 * Left to the clamp, every switched output must stay within 5 % of vdd of ground, far below
-* the threshold of the always-on gates they reach. The collapsing rail couples them a few
-* tens of mV below ground (down to -39 mV at fast), and they creep back only by junction
-* leakage.
+* the threshold of the always-on gates they reach. They sit a few tens of mV below ground
+* there (down to -50 mV at fast), likely coupled down as the rail collapses.
 * Each measure starts from a value that fails the test, which a failed measure keeps.
 .control
 set held_nets = ( gated_sample gated_ladder_en gated_strobe_c1 gated_strobe_c5 gated_strobe_f gated_seg0 gated_seg1 gated_seg2 gated_seg3 gated_seg4 gated_seg5 gated_seg6 gated_seg7 gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_valid gated_load )

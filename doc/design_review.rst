@@ -6,10 +6,11 @@ from the kit's model cards and Liberty. A second review of the plan added the
 cases S1 and S2. Two later changes to the architecture, each made after a
 simulation showed its failing case, are listed as A1 and A2. A review of the
 built design, from its schematics, benches and run logs, added L1 to L9, and a
-review of the drawn bank, the routed control and the model added M1 to M10.
+review of the drawn bank, the routed control and the model added M1 to M10,
+and a review of the repairs added N1 to N5.
 Each finding has a failing case, a severity, the fix that went into the
 design and the test or run that exercises its failing case. The findings cite
-"VARLIN plan review" and its two later parts by number.
+"VARLIN plan review" and its later parts by number.
 
 .. list-table::
    :header-rows: 1
@@ -375,3 +376,33 @@ design and the test or run that exercises its failing case. The findings cite
        operating point converges by gmin stepping at every corner.
      - Bench kickback: no run's log holds ngspice's transient fallback.
        hold_residual now includes a first track from 0 V.
+   * - N3
+     - The first conversion after a long sleep, which is every conversion
+       of the duty-cycled loop, had no row. In power-down the break taps
+       rise to vref (0.49996 V at t1 at slow) while r1..r3 sit at 0.045 V
+       and VL at 0.081 V, further from their conversion values than the
+       step bench's far conversion leaves them.
+     - Minor
+     - No change to the design. The references come from below at the
+       coarse strobe after a sleep (t4 from above at C1's), and the first
+       code was already right at every break.
+     - Bench sleep_step (row sleep_step_error, every corner): the operating
+       point taken with pd high, pd released at 140 ns, and the first valid
+       code 1 mV on the unsafe side of each inner break against the
+       piecewise-linear converter's own code. 0 LSB in all 21 runs at tt,
+       slow and fast. The same points run at the four crossings of make
+       crossings.
+   * - N4
+     - The pd bench pulled every switched output to mid-rail, which lifts
+       the clamped rail to 0.164 V and cuts the header's off current at
+       fast from 77.9 to 68.5 nA, so it read about 9 nA below a sleep with
+       those nets near 0 V.
+     - Minor
+     - The pd bench measures both states in one transient, first with the
+       switched outputs left to the clamp (each within 5 % of vdd of
+       ground) and then held at 40 to 60 % of vdd, and gives the worse.
+       Held is the worse by 5.8 nA at fast. The cause was not split out,
+       and a likely one is the held nets turning on the NMOS of the
+       isolation ANDs that read them, which outweighs the header.
+     - Bench pd (row pd_current at fast), which prints both states'
+       currents.

@@ -101,7 +101,7 @@ Two commands cover the usual work:
 | `make test` | builds everything from source (ladders, co-simulation library, both control blocks through the stock OpenROAD flow, the model, the bank's GDS), runs the Python tests and our own layout rules, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make flow` | takes varlin_control and varlin_sequencer through the stock flow in build/flow/ and writes their routed netlists as SPICE |
 | `make layout` | writes the comparator bank's GDS to build/layout/ |
-| `make crossings` | runs the shortest bench of each block, the conversion, the step and the latency at four crossings of the specification's ranges, outside CI |
+| `make crossings` | runs the shortest bench of each block, the conversion, the step, the first conversion after a sleep and the latency at four crossings of the specification's ranges, outside CI |
 | `make plots` | redraws the layout picture, the transfer and error curves and the wake-up diagram in doc/plots/ from the runs of the last `make test` |
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. Its last
