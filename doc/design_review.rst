@@ -391,7 +391,9 @@ design and the test or run that exercises its failing case. The findings cite
        code 1 mV on the unsafe side of each inner break against the
        piecewise-linear converter's own code. 0 LSB in all 21 runs at tt,
        slow and fast. The same points run at the four crossings of make
-       crossings.
+       crossings. With the coarse flash strobed one cycle after its
+       references are selected, as before M1, it read one code high at
+       50, 60 and 70 C at slow.
    * - N4
      - The pd bench pulled every switched output to mid-rail, which lifts
        the clamped rail to 0.164 V and cuts the header's off current at

@@ -82,6 +82,11 @@ are from the schematic unless a note says otherwise.
   control in co-simulation). A run takes 15 to 22 CPU-seconds, so the row
   adds about 6 CPU-minutes to CI. The four crossings of make crossings are
   given under Corners and crossings.
+- With the old sequence, which strobed the coarse flash one cycle after
+  selecting its references, built into a scratch co-simulation library, the
+  sleep_step bench read one code high at the 50, 60 and 70 C breaks at slow
+  and right at 10 to 40 C. The steps from 0.045 V onto t5 to t7 are the
+  largest, so the row does see a reference lag of that size.
 
 ## Comparator
 - **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
