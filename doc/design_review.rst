@@ -383,9 +383,10 @@ design and the test or run that exercises its failing case. The findings cite
        and VL at 0.081 V, further from their conversion values than the
        step bench's far conversion leaves them.
      - Minor
-     - No change to the design. The references come from below at the
-       coarse strobe after a sleep (t4 from above at C1's), and the first
-       code was already right at every break.
+     - A row on the first conversion after release from that operating
+       point. The design needed no change, because after a sleep the flash
+       references come from below at the coarse strobe (t4 from above at
+       C1's) and settle in time at every corner.
      - Bench sleep_step (row sleep_step_error, every corner): the operating
        point taken with pd high, pd released at 140 ns, and the first valid
        code 1 mV on the unsafe side of each inner break against the
@@ -397,8 +398,8 @@ design and the test or run that exercises its failing case. The findings cite
    * - N4
      - The pd bench pulled every switched output to mid-rail, which lifts
        the clamped rail to 0.164 V and cuts the header's off current at
-       fast from 77.9 to 68.5 nA, so it read about 9 nA below a sleep with
-       those nets near 0 V.
+       fast from 77.9 to 68.5 nA, so it could read about 9 nA below a
+       sleep with those nets near 0 V.
      - Minor
      - The pd bench measures both states in one transient, first with the
        switched outputs left to the clamp (each within 5 % of vdd of
@@ -407,4 +408,5 @@ design and the test or run that exercises its failing case. The findings cite
        and a likely one is the held nets turning on the NMOS of the
        isolation ANDs that read them, which outweighs the header.
      - Bench pd (row pd_current at fast), which prints both states'
-       currents.
+       currents, 0.9018 uA left to the clamp and 0.9075 uA held in a
+       single run at fast.
