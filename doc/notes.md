@@ -59,21 +59,21 @@ are from the schematic unless a note says otherwise.
   strobe after 0 C. A likely cause, not split out, is leakage of the open
   segment switches toward VL and VU, which still hold the previous segment.
 - **The first conversion after a long sleep.** Every conversion of the
-  duty-cycled loop starts from power-down, where the ground switch is open.
-  In an operating point taken with pd high at slow the break taps sat at
+  duty-cycled loop starts from power-down, where the ground switch is open. In
+  an operating point taken with pd high at slow the break taps sat at
   0.49994 V, r1..r3 at 0.0453 V and VL, VU and s4 at 0.0811 V, further from
   their conversion values than the far conversion of the step bench leaves
-  them. That operating point converged by dynamic gmin stepping, without
-  the transient fallback. After release t4 falls to within 0.2 mV of its
-  value 60 ns after ladder_en rises at cycle 0, and it read 0.24995 V both
-  at 400 ns and at C1's strobe. When r1..r3 join the taps at cycle 3, charge sharing
-  pulls t1 down to 0.082 V and t4 to 0.226 V, and both recover from below
-  by the coarse strobe (r1 equal to t1 at 0.10403 V). So after a sleep the
-  flash references come from below, and the unsafe side is 1 mV below each
-  break, except at 40 C, where t4 falls from vref before C1 strobes and the
-  unsafe side is 1 mV above. These figures come from a copy of the
-  sleep_step bench that saves the ladder and the references (slow, 20 C
-  break, commit a33f1f2, extracted bank).
+  them. That operating point converged by dynamic gmin stepping, without the
+  transient fallback. After release t4 falls to within 0.2 mV of its value
+  60 ns after ladder_en rises at cycle 0, and it read 0.24995 V both at 400 ns
+  and at C1's strobe. When r1..r3 join the taps at cycle 3, charge sharing
+  pulls t1 down to 0.082 V and t4 to 0.226 V, and both recover from below by
+  the coarse strobe (r1 equal to t1 at 0.10403 V). So after a sleep the flash
+  references come from below, and the unsafe side is 1 mV below each break,
+  except at 40 C, where t4 falls from vref before C1 strobes and the unsafe
+  side is 1 mV above. These figures come from a copy of the sleep_step bench
+  that saves the ladder and the references (slow, 20 C break, commit a33f1f2,
+  extracted bank).
 - The sleep_step bench takes that operating point, releases pd at 140 ns
   and reads the first valid code, at 1282 ns, on the unsafe side of each
   inner break. Row sleep_step_error holds it to the piecewise-linear
@@ -450,26 +450,26 @@ netlists of the run named.
   figure is printed only with code 63 and every held net within 40 to 60 %
   of vdd. It reads 0.9035 uA at fast, against 0.838 uA with code 0 and no
   hold (pd bench, single runs on the netlists of commit cd4ee3d).
-- **pd in one state only.** The held outputs lift the clamped rail to
-  0.164 V through the sequencer's output PMOS and cut the header's off
-  current at fast from 77.9 to 68.5 nA, so a sleep with those nets near 0 V
-  could draw more. The pd bench now takes both states in one transient.
-  From 1505 to 1630 ns the switched outputs are left to the clamp, and
-  each must stay within 5 % of vdd of ground. The pulls then turn on
-  (behavioral resistors of 10 TOhm falling to 10 kOhm between 1630 and
-  1640 ns), and from 1735 to 1860 ns each output must sit at 40 to 60 % of
-  vdd. The figure is the worse state, given only when both conditions and
-  code 63 hold. At fast the clamped state read 0.9018 uA and the held one
-  0.9075 uA, so held is the worse by 5.8 nA, against the 9 nA the other
-  way that the header alone would give. The cause was not split out. A
-  likely one is the held nets turning on the NMOS of the isolation ANDs
-  that read them. The one-state deck read 0.9036 uA on the same netlists.
-  Left to the clamp, the outputs sat between -50 and -4 mV and the rail at
-  0.1 mV. A likely cause, not split out, is coupling from their drivers'
-  inputs as the rail collapses. The lower limit has 16 mV to spare at fast
-  (pd bench, single runs at fast on the routed
-  netlists built from commit a33f1f2, deck of commit 9b6a2b5, extracted
-  bank).
+- **pd in one state only.** The held outputs lift the clamped rail to 0.164 V
+  through the sequencer's output PMOS and cut the header's off current at fast
+  from 77.9 to 68.5 nA, so a sleep with those nets near 0 V could draw more.
+  The pd bench now takes both states in one transient. From 1505 to 1630 ns
+  the switched outputs are left to the clamp, and each must stay within 5 % of
+  vdd of ground. The pulls then turn on (behavioral resistors of 10 TOhm
+  falling to 10 kOhm between 1630 and 1640 ns), and from 1735 to 1860 ns each
+  output must sit at 40 to 60 % of vdd. The figure is the worse state, given
+  only when both conditions and code 63 hold. At fast the clamped state read
+  0.9018 uA and the held one 0.9075 uA, so held is the worse by 5.8 nA,
+  against the 9 nA the other way that the header alone would give. The cause
+  was not split out. A likely one is the held nets turning on the NMOS of the
+  isolation ANDs that read them. The one-state deck read 0.9036 uA on the same
+  netlists, 3.9 nA below the held state here, with the pulls on from 100 ns
+  after pd rose instead of 330 ns and the rail at 0.1637 V instead of
+  0.1647 V. That difference was not split out. Left to the clamp, the outputs sat between -50 and -4 mV and the
+  rail at 0.1 mV. A likely cause, not split out, is coupling from their
+  drivers' inputs as the rail collapses. The lower limit has 16 mV to spare at
+  fast (pd bench, single runs at fast on the routed netlists built from commit
+  90370ab, decks of commits 90370ab and 9b6a2b5, extracted bank).
 - **The header drooped 36 mV at slow with 15 pF.** The header bench runs the
   routed sequencer with its wires through one conversion behind the header.
   The deepest droop comes at the clock edge that ends a conversion. The rail
@@ -557,12 +557,13 @@ with the extracted bank (6 um tail) and every other block as schematic.
 | decision with the built sources (ns) | 5.99 | 5.46 | 3.93 | 9.96 | 10 |
 | first codes after a sleep at 10 to 70 C | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | the converter's own |
 
-The last two rows come from the step and decision benches of commit b438c80
-and e09f849, run once at each crossing with the new sequence and the built
-source impedances. The step codes are those of the piecewise-linear converter
-at every break. The first codes after a sleep come from the sleep_step bench
-of commit a33f1f2, run once at each crossing, and are the converter's own at
-every break too, 1 mV below each break and 1 mV above at 40 C. Every block works at every crossing and every figure holds. The decision at
+The step codes and the decision with the built sources come from the step
+and decision benches of commit b438c80 and e09f849, run once at each crossing
+with the new sequence and the built source impedances. The step codes are
+those of the piecewise-linear converter at every break. The first codes after
+a sleep come from the sleep_step bench of commit a33f1f2, run once at each
+crossing, 1 mV below each break and 1 mV above at 40 C, and are the
+converter's own at every break too. Every block works at every crossing and every figure holds. The decision at
 slow transistors with fast passives is the closest, at 9.98 ns against the
 bank's 10 ns, and slower than the slow corner itself (9.43 ns). Its MIM
 sampling capacitors are at bcs, but the cause was not split out. The command for each row is in the crossings
