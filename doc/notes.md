@@ -86,7 +86,9 @@ are from the schematic unless a note says otherwise.
   selecting its references, built into a scratch co-simulation library, the
   sleep_step bench read one code high at the 50, 60 and 70 C breaks at slow
   and right at 10 to 40 C. The steps from 0.045 V onto t5 to t7 are the
-  largest, so the row does see a reference lag of that size.
+  largest, so the row does see a reference lag of that size. 1 mV above the
+  same three breaks (and below 40 C) the old sequence read right, which
+  confirms the side that the bench takes.
 
 ## Comparator
 - **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
