@@ -26,9 +26,9 @@ sample-hold:
 	$(SIGNOFF) sim signoff/varlin.toml sample_hold --corner tt
 
 # CROSSINGS
-# The shortest bench of each block, the conversion at 0, 40 and 80 C, the step at each inner break
-# and the latency, once at each crossing of the specification's ranges beyond the three corners
-# that CI runs. Not in CI.
+# The shortest bench of each block, the conversion at 0, 40 and 80 C, the step at each of its
+# points (the inner breaks and the fine edges) and the latency, once at each crossing of the
+# specification's ranges beyond the three corners that CI runs. Not in CI.
 CROSSINGS := fast_hot_low,slow_hot_high,fast_passives_slow,slow_passives_fast
 CROSSING_JOBS ?= 4
 

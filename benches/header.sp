@@ -34,7 +34,7 @@ xheader header_vdd vdd_seq sleep 0 varlin_power_switch
 * and the edge at 1156 ns that ends it, where the rail drooped most at every corner.
 * Its decisions are those of code 63 (c1, c5 and the flash all high).
 xsequencer clk_run awake c1 c5 f1 f2 f3 sample ladder_en strobe_c1 strobe_c5 strobe_f
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 valid load
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4 valid load
 + sequencer_vdd 0 varlin_sequencer
 rc1 vdd c1 1k
 rc5 vdd c5 1k
@@ -65,6 +65,7 @@ cl_fsel0 fsel0 0 13f
 cl_fsel1 fsel1 0 13f
 cl_fsel2 fsel2 0 13f
 cl_fsel3 fsel3 0 13f
+cl_fsel4 fsel4 0 13f
 cl_valid valid 0 13f
 cl_load load 0 13f
 

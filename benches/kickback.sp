@@ -12,10 +12,10 @@ vpowerdown pd_source 0 0
 * MACRO
 * Core and control are placed apart here so that the strobes can be probed.
 xcore vin vref sample ladder_en strobe_c1 strobe_c5 strobe_f
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4
 + c1 c5 f1 f2 f3 vdd 0 varlin_core
 xcontrol clk rst_n pd c1 c5 f1 f2 f3 sample ladder_en strobe_c1 strobe_c5 strobe_f
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4
 + code0 code1 code2 code3 code4 code5 valid vdd 0 varlin_control_cosim
 
 * RESET STATE

@@ -32,11 +32,12 @@ rfsel0 0 fsel0 1k
 rfsel1 0 fsel1 1k
 rfsel2 fsel2_drive fsel2 1k
 rfsel3 0 fsel3 1k
+rfsel4 0 fsel4 1k
 
 * BLOCKS
 xbreak vref ladder_en t0 t1 t2 t3 t4 t5 t6 t7 t8 0 varlin_break_ladder
 xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 s1 s2 s3 s5 s6 s7
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4
 + vl vu r1 r2 r3 vdd 0 varlin_mux_tree
 xsub vl vu s1 s2 s3 s4 s5 s6 s7 0 varlin_sub_ladder
 

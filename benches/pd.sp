@@ -39,6 +39,7 @@ rhold_fsel0 middle_source xdut.gated_fsel0 {hold_resistance}
 rhold_fsel1 middle_source xdut.gated_fsel1 {hold_resistance}
 rhold_fsel2 middle_source xdut.gated_fsel2 {hold_resistance}
 rhold_fsel3 middle_source xdut.gated_fsel3 {hold_resistance}
+rhold_fsel4 middle_source xdut.gated_fsel4 {hold_resistance}
 rhold_valid middle_source xdut.gated_valid {hold_resistance}
 rhold_load middle_source xdut.gated_load {hold_resistance}
 

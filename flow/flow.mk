@@ -6,13 +6,13 @@ FLOW_JOBS ?= 1
 FLOW_PORTS_varlin_control := clk rst_n pd f1 f2 f3 \
   gated_sample gated_ladder_en gated_strobe_c1 gated_strobe_c5 gated_strobe_f \
   gated_seg0 gated_seg1 gated_seg2 gated_seg3 gated_seg4 gated_seg5 gated_seg6 gated_seg7 \
-  gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_valid gated_load \
+  gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_fsel4 gated_valid gated_load \
   clk_run awake sleep sample ladder_en strobe_c1 strobe_c5 strobe_f \
-  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 \
+  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4 \
   code0 code1 code2 code3 code4 code5 valid vdd vss
 FLOW_PORTS_varlin_sequencer := clk_run awake c1 c5 f1 f2 f3 \
   sample ladder_en strobe_c1 strobe_c5 strobe_f \
-  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 valid load vdd vss
+  seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4 valid load vdd vss
 
 .PHONY: flow flow-report
 

@@ -58,12 +58,12 @@ module varlin_logic (clk, rst_n, pd, c1, c5, f1, f2, f3, sample, ladder_en, stro
  input clk, rst_n, pd, c1, c5, f1, f2, f3;
  output sample, ladder_en, strobe_c1, strobe_c5, strobe_f, valid, sleep;
  output [7:0] seg;
- output [3:0] fsel;
+ output [4:0] fsel;
  output [5:0] code;
  wire clk_run, awake;
  wire gated_sample, gated_ladder_en, gated_strobe_c1, gated_strobe_c5, gated_strobe_f, gated_valid, gated_load;
  wire [7:0] gated_seg;
- wire [3:0] gated_fsel;
+ wire [4:0] gated_fsel;
 
  varlin_control control (.clk(clk), .rst_n(rst_n), .pd(pd), .f1(f1), .f2(f2), .f3(f3),
     .gated_sample(gated_sample), .gated_ladder_en(gated_ladder_en), .gated_strobe_c1(gated_strobe_c1),

@@ -16,7 +16,8 @@ set_timing_derate -late 1.05
 # DRIVERS AND LOADS
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.005 [get_ports {code[*] valid}]
-set_load 0.02 [get_ports {sleep sample ladder_en strobe_c1 strobe_c5 strobe_f seg[*] fsel[*]}]
+set_load 0.02 [get_ports {sleep sample ladder_en strobe_c1 strobe_c5 strobe_f}]
+set_load 0.05 [get_ports {seg[*] fsel[*]}]
 
 # ASYNCHRONOUS INPUTS
 # pd stops the clock and clears every register at once, and its release passes the

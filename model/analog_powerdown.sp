@@ -11,7 +11,7 @@ vlow low 0 0
 * CORE
 * Every control input is low, as the control holds them in power-down.
 xcore vin vref low low low low low
-+ low low low low low low low low low low low low
++ low low low low low low low low low low low low low
 + c1 c5 f1 f2 f3 vdd 0 varlin_core
 
 .control

@@ -27,14 +27,14 @@ vf3 f3 0 0
 xcontrol clk rst_n pd f1 f2 f3
 + gated_sample gated_ladder_en gated_strobe_c1 gated_strobe_c5 gated_strobe_f
 + gated_seg0 gated_seg1 gated_seg2 gated_seg3 gated_seg4 gated_seg5 gated_seg6 gated_seg7
-+ gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_valid gated_load
++ gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_fsel4 gated_valid gated_load
 + clk_run awake sleep sample ladder_en strobe_c1 strobe_c5 strobe_f
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4
 + code0 code1 code2 code3 code4 code5 valid vdd 0 varlin_control
 xsequencer clk_run awake c1 c5 f1 f2 f3
 + gated_sample gated_ladder_en gated_strobe_c1 gated_strobe_c5 gated_strobe_f
 + gated_seg0 gated_seg1 gated_seg2 gated_seg3 gated_seg4 gated_seg5 gated_seg6 gated_seg7
-+ gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_valid gated_load vdd_seq 0 varlin_sequencer
++ gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_fsel4 gated_valid gated_load vdd_seq 0 varlin_sequencer
 xheader vdd vdd_seq sleep 0 varlin_power_switch
 
 * LOADS
@@ -60,6 +60,7 @@ cw_fsel0 gated_fsel0 0 10f
 cw_fsel1 gated_fsel1 0 10f
 cw_fsel2 gated_fsel2 0 10f
 cw_fsel3 gated_fsel3 0 10f
+cw_fsel4 gated_fsel4 0 10f
 cw_valid gated_valid 0 10f
 cw_load gated_load 0 10f
 cload_sample sample 0 15f
@@ -79,6 +80,7 @@ cload_fsel0 fsel0 0 15f
 cload_fsel1 fsel1 0 15f
 cload_fsel2 fsel2 0 15f
 cload_fsel3 fsel3 0 15f
+cload_fsel4 fsel4 0 15f
 cload_code0 code0 0 5f
 cload_code1 code1 0 5f
 cload_code2 code2 0 5f

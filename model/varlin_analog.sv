@@ -11,7 +11,7 @@ module varlin_analog (
     input  logic       strobe_c5,
     input  logic       strobe_f,
     input  logic [7:0] seg,
-    input  logic [3:0] fsel,
+    input  logic [4:0] fsel,
     output logic       c1,
     output logic       c5,
     output logic       f1,
@@ -187,24 +187,26 @@ module varlin_analog (
     endfunction
 
     // FLASH REFERENCE MULTIPLEXERS
-    // fsel[0] picks t1..t3, fsel[1] t5..t7, fsel[2] S1..S3 and fsel[3] S5..S7.
+    // fsel[0] picks t1..t3, fsel[1] t5..t7, fsel[2] S1..S3, fsel[3] S5..S7 and
+    // fsel[4] the park of r1 and r2 on VL and r3 on VU.
     // A reference is unknown where it floats or two taps are shorted, and also with
     // the ladder off, so that a decision taken in the wrong phase shows as x.
     function automatic bit flash_known(input int n);
         if (ladder_en !== 1'b1) return 0;
         case (fsel)
-            4'b0001, 4'b0010: return 1;
-            4'b0100, 4'b1000: return segment >= 0;
+            5'b00001, 5'b00010:           return 1;
+            5'b00100, 5'b01000, 5'b10000: return segment >= 0;
             default:          return 0;
         endcase
     endfunction
 
     function automatic real flash_reference(input int n);
         case (fsel)
-            4'b0001: return break_voltage(n);
-            4'b0010: return break_voltage(4 + n);
-            4'b0100: return sub_voltage(n);
-            4'b1000: return sub_voltage(4 + n);
+            5'b00001: return break_voltage(n);
+            5'b00010: return break_voltage(4 + n);
+            5'b00100: return sub_voltage(n);
+            5'b01000: return sub_voltage(4 + n);
+            5'b10000: return break_voltage(n == 3 ? segment + 1 : segment);
             default: return 0.0;
         endcase
     endfunction

@@ -29,7 +29,7 @@ module varlin_model (
     logic       sample, ladder_en, strobe_c1, strobe_c5, strobe_f, sleep;
     logic       c1, c5, f1, f2, f3;
     logic [7:0] seg;
-    logic [3:0] fsel;
+    logic [4:0] fsel;
     real        supply_current;
 
     varlin_logic digital (

@@ -12,7 +12,7 @@ module varlin_control (
     input  logic       gated_strobe_c5,
     input  logic       gated_strobe_f,
     input  logic [7:0] gated_seg,
-    input  logic [3:0] gated_fsel,
+    input  logic [4:0] gated_fsel,
     input  logic       gated_valid,
     input  logic       gated_load,
     output logic       clk_run,
@@ -24,7 +24,7 @@ module varlin_control (
     output logic       strobe_c5,
     output logic       strobe_f,
     output logic [7:0] seg,
-    output logic [3:0] fsel,
+    output logic [4:0] fsel,
     output logic [5:0] code,
     output logic       valid
 );
@@ -69,7 +69,7 @@ module varlin_control (
     // Synthesis gets the kit's AND by hand, because it folds an AND whose awake
     // already sits in a register's enable and lets logic read the floating net.
     // Nothing else in this block may read a gated_* net.
-    localparam int SWITCHED = 19;
+    localparam int SWITCHED = 20;
 
     logic [SWITCHED-1:0] switched, isolated;
     logic                load;

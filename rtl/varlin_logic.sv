@@ -14,7 +14,7 @@ module varlin_logic (
     output logic       strobe_c5,
     output logic       strobe_f,
     output logic [7:0] seg,
-    output logic [3:0] fsel,
+    output logic [4:0] fsel,
     output logic [5:0] code,
     output logic       valid,
     output logic       sleep       // header gate, high = sequencer rail off
@@ -26,7 +26,7 @@ module varlin_logic (
     logic       clk_run, awake;
     logic       gated_sample, gated_ladder_en, gated_strobe_c1, gated_strobe_c5, gated_strobe_f;
     logic [7:0] gated_seg;
-    logic [3:0] gated_fsel;
+    logic [4:0] gated_fsel;
     logic       gated_valid, gated_load;
 
     varlin_control control (

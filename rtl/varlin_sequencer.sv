@@ -13,7 +13,7 @@ module varlin_sequencer (
     output logic       strobe_c5,
     output logic       strobe_f,
     output logic [7:0] seg,
-    output logic [3:0] fsel,
+    output logic [4:0] fsel,
     output logic       valid,
     output logic       load        // code register enable
 );
@@ -51,7 +51,7 @@ module varlin_sequencer (
         end else begin
             sample    <= next_cycle == 4'd0 || next_cycle == 4'd1;
             c1_cycle  <= next_cycle == 4'd2;
-            strobe_c5 <= next_cycle == 4'd11;
+            strobe_c5 <= next_cycle == 4'd10;
             strobe_f  <= next_cycle == 4'd5 || next_cycle == 4'd15;
             done      <= next_cycle == 4'd15;
             valid     <= load;
@@ -74,6 +74,9 @@ module varlin_sequencer (
     // Comparator outputs are taken at the edge that ends their strobe cycle.
     // The coarse references get two cycles before the coarse strobe, because they
     // step by up to 0.3 V onto three sampled nodes and one cycle left 1.5 mV at slow.
+    // While s4 settles for C5, fsel[4] parks the flash references on the segment ends,
+    // off the sub ladder. C5 strobes in cycle 10, so that the hop onto s1 to s3 or s5 to s7
+    // gets four cycles.
     // The selects and ladder_en change at four edges only (the first edge after
     // release is one of them), so their clock passes the kit's gate cell, which
     // latches the enable while clk_run is low.
@@ -82,7 +85,7 @@ module varlin_sequencer (
     logic       select_clock;
 
     assign segment       = {fsel[1], flash_count};
-    assign select_enable = next_cycle == 4'd0 || next_cycle == 4'd3 || next_cycle == 4'd6 || next_cycle == 4'd12;
+    assign select_enable = next_cycle == 4'd0 || next_cycle == 4'd3 || next_cycle == 4'd6 || next_cycle == 4'd11;
 
 `ifdef SYNTHESIS
     sg13g2_lgcp_1 select_gate (.CLK(clk_run), .GATE(select_enable), .GCLK(select_clock));
@@ -98,21 +101,21 @@ module varlin_sequencer (
     always_ff @(posedge select_clock or negedge awake)
         if (!awake) begin
             ladder_en <= 1'b0;
-            fsel      <= 4'b0000;
+            fsel      <= 5'b00000;
             seg       <= 8'h00;
         end else begin
             ladder_en <= 1'b1;
             case (next_cycle)
                 4'd0: begin
-                    fsel <= 4'b0000;
+                    fsel <= 5'b00000;
                     seg  <= 8'h00;
                 end
-                4'd3:  fsel <= {2'b00, c1, ~c1};
+                4'd3:  fsel <= {3'b000, c1, ~c1};
                 4'd6: begin
-                    fsel <= 4'b0100;
+                    fsel <= 5'b10000;
                     seg  <= 8'h01 << segment;
                 end
-                4'd12: fsel <= {c5, ~c5, 2'b00};
+                4'd11: fsel <= {1'b0, c5, ~c5, 2'b00};
                 default: ;
             endcase
         end

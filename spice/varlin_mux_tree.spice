@@ -1,5 +1,5 @@
 .subckt varlin_mux_tree t0 t1 t2 t3 t4 t5 t6 t7 t8 s1 s2 s3 s5 s6 s7
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4
 + vl vu r1 r2 r3 vdd vss
 
 * Every switch is a lone NMOS. The inputs stay between 0.07 and 0.41 V, where a
@@ -57,6 +57,10 @@ xfsel3_inp fselb3 fsel3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 xfsel3_inn fselb3 fsel3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xfsel3_drp fselg3 fselb3 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
 xfsel3_drn fselg3 fselb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xfsel4_inp fselb4 fsel4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xfsel4_inn fselb4 fsel4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfsel4_drp fselg4 fselb4 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
+xfsel4_drn fselg4 fselb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * SEGMENT LOW END
 xlow0 t0 segg0 vl vss sg13_lv_nmos w=8u l=0.13u ng=2 ; under 1 kOhm at slow with 0.40 V on the switch
@@ -78,22 +82,30 @@ xhigh5 t6 segg5 vu vss sg13_lv_nmos w=8u l=0.13u ng=2 ; same as xlow0
 xhigh6 t7 segg6 vu vss sg13_lv_nmos w=8u l=0.13u ng=2 ; same as xlow0
 xhigh7 t8 segg7 vu vss sg13_lv_nmos w=8u l=0.13u ng=2 ; same as xlow0
 
+* FLASH REFERENCES
+* While s4 settles for C5, r1 and r2 are parked on vl and r3 on vu, which the break ladder
+* drives. The sub ladder then carries C5 alone and settles in four cycles, and r1 to r3
+* have four cycles for a hop of at most six units onto their fine taps.
+
 * FLASH REFERENCE R1
 xref1_coarse_low t1 fselg0 r1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; small, for low leakage and charge on the sub-ladder taps
 xref1_coarse_high t5 fselg1 r1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 xref1_fine_low s1 fselg2 r1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 xref1_fine_high s5 fselg3 r1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
+xref1_park vl fselg4 r1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 
 * FLASH REFERENCE R2
 xref2_coarse_low t2 fselg0 r2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 xref2_coarse_high t6 fselg1 r2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 xref2_fine_low s2 fselg2 r2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 xref2_fine_high s6 fselg3 r2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
+xref2_park vl fselg4 r2 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 
 * FLASH REFERENCE R3
 xref3_coarse_low t3 fselg0 r3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 xref3_coarse_high t7 fselg1 r3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 xref3_fine_low s3 fselg2 r3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 xref3_fine_high s7 fselg3 r3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
+xref3_park vu fselg4 r3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; same as xref1_coarse_low
 
 .ends varlin_mux_tree

@@ -247,7 +247,7 @@ def loads(work):
 
 BETWEEN = (["clk_run", "awake", "sleep", "gated_sample", "gated_ladder_en", "gated_strobe_c1", "gated_strobe_c5",
             "gated_strobe_f", "gated_valid", "gated_load"]
-           + [f"gated_seg[{index}]" for index in range(8) if index != 1] + [f"gated_fsel[{index}]" for index in range(4)])
+           + [f"gated_seg[{index}]" for index in range(8) if index != 1] + [f"gated_fsel[{index}]" for index in range(5)])
 
 
 def test_boundary_nets_take_both_pieces_and_the_estimate(tmp_path):

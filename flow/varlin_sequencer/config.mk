@@ -6,7 +6,7 @@ export VERILOG_FILES = $(FLOW_DESIGN_DIR)/../../rtl/varlin_sequencer.sv
 include $(FLOW_DESIGN_DIR)/../common.mk
 
 # CLOCK TREE
-# The tree drives 24 flops, 13 of them behind the select clock gate, so the small
+# The tree drives 25 flops, 14 of them behind the select clock gate, so the small
 # buffer suffices, and the gate's latency is not balanced with delay buffers, which
 # would switch every cycle. The joined timing checks the paths that this skews.
 export CTS_BUF_LIST = sg13g2_buf_1

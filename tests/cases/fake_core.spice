@@ -6,7 +6,7 @@
 * vhold falls 10 mV while the sample is still on, which must not count toward the
 * residual, and drifts by fake_drift between 800 and 900 ns, which must.
 .subckt varlin_control_cosim clk rst_n pd c1 c5 f1 f2 f3 sample ladder_en strobe_c1 strobe_c5 strobe_f
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4
 + code0 code1 code2 code3 code4 code5 valid vdd vss
 vsample sample vss pwl(0 0 250n 0 250.1n {vdd*fake_sample} 375n {vdd*fake_sample} 375.1n 0)
 vc1 strobe_c1 vss pwl(0 0 400n 0 400.1n {vdd} 462.5n {vdd} 462.6n 0)
@@ -15,7 +15,7 @@ vc5 strobe_c5 vss pwl(0 0 962.5n 0 962.6n {vdd*fake_c5} 1025n {vdd*fake_c5} 1025
 .ends varlin_control_cosim
 
 .subckt varlin_core vin vref sample ladder_en strobe_c1 strobe_c5 strobe_f
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4
 + c1 c5 f1 f2 f3 vdd vss
 vhold_source vhold vss pwl(0 0.31 370n 0.31 371n 0.3 420n 0.3 421n {0.3 - fake_vhold} 429n {0.3 - fake_vhold}
 + 430n 0.3 800n 0.3 900n {0.3 + fake_drift})

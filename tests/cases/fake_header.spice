@@ -17,7 +17,7 @@ rsleep sleep vss 1G
 .ends varlin_power_switch
 
 .subckt varlin_sequencer clk_run awake c1 c5 f1 f2 f3 sample ladder_en strobe_c1 strobe_c5 strobe_f
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 valid load vdd vss
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4 valid load vdd vss
 bload vdd vss i = {fake_load*bump(700n)}
 rclk_run clk_run vss 1G
 rawake awake vss 1G
@@ -43,6 +43,7 @@ rfsel0 fsel0 vss 1G
 rfsel1 fsel1 vss 1G
 rfsel2 fsel2 vss 1G
 rfsel3 fsel3 vss 1G
+rfsel4 fsel4 vss 1G
 rvalid valid vss 1G
 rload load vss 1G
 .ends varlin_sequencer

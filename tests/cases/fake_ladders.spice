@@ -29,7 +29,7 @@ rfoot foot vss 1
 .ends varlin_break_ladder
 
 .subckt varlin_mux_tree t0 t1 t2 t3 t4 t5 t6 t7 t8 s1 s2 s3 s5 s6 s7
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 fsel0 fsel1 fsel2 fsel3 fsel4
 + vl vu r1 r2 r3 vdd vss
 slow0 t0 vl seg0 vss segment_switch
 shigh0 t1 vu seg0 vss segment_switch

@@ -33,6 +33,7 @@ rgated_fsel0 gated_fsel0 vss {fake_leak}
 rgated_fsel1 gated_fsel1 vss {fake_leak}
 rgated_fsel2 gated_fsel2 vss {fake_leak}
 rgated_fsel3 gated_fsel3 vss {fake_leak}
+rgated_fsel4 gated_fsel4 vss {fake_leak}
 rgated_valid gated_valid vss {fake_leak}
 rgated_load gated_load vss {fake_leak}
 rvdd_seq vdd_seq vss 1G

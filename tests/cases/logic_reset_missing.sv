@@ -14,7 +14,7 @@ module varlin_logic (
     output logic       strobe_c5,
     output logic       strobe_f,
     output logic [7:0] seg,
-    output logic [3:0] fsel,
+    output logic [4:0] fsel,
     output logic [5:0] code,
     output logic       valid,
     output logic       sleep
@@ -28,7 +28,7 @@ module varlin_logic (
     assign strobe_c5 = 1'b0;
     assign strobe_f  = 1'b0;
     assign seg       = 8'h00;
-    assign fsel      = 4'h0;
+    assign fsel      = 5'h0;
     assign sleep     = ~rst_n | pd;
 
     always_ff @(posedge clk or negedge rst_n)

@@ -14,7 +14,7 @@ module varlin_logic (
     output logic       strobe_c5,
     output logic       strobe_f,
     output logic [7:0] seg,
-    output logic [3:0] fsel,
+    output logic [4:0] fsel,
     output logic [5:0] code,
     output logic       valid,
     output logic       sleep

@@ -23,7 +23,7 @@ module varlin_logic_bench;
     wire       strobe_c5 = model.digital.strobe_c5;
     wire       strobe_f  = model.digital.strobe_f;
     wire [7:0] seg       = model.digital.seg;
-    wire [3:0] fsel      = model.digital.fsel;
+    wire [4:0] fsel      = model.digital.fsel;
     wire [5:0] rtl_code  = model.digital.code;
     wire       rtl_valid = model.digital.valid;
     wire       sleep     = model.digital.sleep;
@@ -137,14 +137,14 @@ module varlin_logic_bench;
     // input must choose.
     task automatic check_cycle(int cycle);
         logic [3:0] phase = {sample, strobe_c1, strobe_c5, strobe_f};
-        logic [3:0] want = {cycle <= 1, 1'b0, cycle == 11, cycle == 5 || cycle == 15};
-        logic [3:0] want_fsel;
+        logic [3:0] want = {cycle <= 1, 1'b0, cycle == 10, cycle == 5 || cycle == 15};
+        logic [4:0] want_fsel;
         logic [7:0] want_seg;
 
-        if (cycle <= 2)       want_fsel = 4'b0000;
-        else if (cycle <= 5)  want_fsel = record_c1 ? 4'b0010 : 4'b0001;
-        else if (cycle <= 11) want_fsel = 4'b0100;
-        else                  want_fsel = record_c5 ? 4'b1000 : 4'b0100;
+        if (cycle <= 2)       want_fsel = 5'b00000;
+        else if (cycle <= 5)  want_fsel = record_c1 ? 5'b00010 : 5'b00001;
+        else if (cycle <= 10) want_fsel = 5'b10000;
+        else                  want_fsel = record_c5 ? 5'b01000 : 5'b00100;
         want_seg = cycle <= 5 ? 8'h00 : 8'h01 << record_segment;
 
         if (phase !== want || ladder_en !== 1'b1)

@@ -4,7 +4,7 @@
 module varlin_reset_test;
 
     localparam real PERIOD = 62.5;
-    localparam int  BITS = 32;     // 25 control outputs, then the model's code and valid
+    localparam int  BITS = 33;     // 26 control outputs, then the model's code and valid
 
     real  tsense = 25.0;
     logic clk = 1'b0;
@@ -42,7 +42,7 @@ module varlin_reset_test;
         names[position++] = "strobe_c5";
         names[position++] = "strobe_f";
         for (int i = 7; i >= 0; i--) names[position++] = $sformatf("seg[%0d]", i);
-        for (int i = 3; i >= 0; i--) names[position++] = $sformatf("fsel[%0d]", i);
+        for (int i = 4; i >= 0; i--) names[position++] = $sformatf("fsel[%0d]", i);
         for (int i = 5; i >= 0; i--) names[position++] = $sformatf("code[%0d]", i);
         names[position++] = "valid";
         names[position++] = "sleep";
