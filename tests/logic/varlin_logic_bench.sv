@@ -161,8 +161,10 @@ module varlin_logic_bench;
         edges++;
         #1;
         if (checking) begin
-            if ($isunknown({sample, ladder_en, strobe_c1, strobe_c5, strobe_f, seg, fsel, rtl_code, rtl_valid,
-                            sleep, code, valid}))
+            // Icarus 13 gives $isunknown of a known concatenation wider than 32 bits as 1,
+            // so the check takes the reduction XOR, which is x when any bit is x or z.
+            if ((^{sample, ladder_en, strobe_c1, strobe_c5, strobe_f, seg, fsel, rtl_code, rtl_valid,
+                   sleep, code, valid}) === 1'bx)
                 fail("unknown control output");
             if ({code, valid} !== {rtl_code, rtl_valid})
                 fail("model's code and valid differ from the control's");
