@@ -38,8 +38,10 @@ vtemperature temperature 0 pwl(0 {tfar} 700n {tfar} 720n {tsense})
 .csparam test_mv = {1000*vref*test_ratio}
 .csparam far = {tfar}
 
-* Default tolerance, as in the conversion bench.
+* Default tolerance, as in the conversion bench. KLU gave the same codes and figures at
+* slow and tt in 13 to 17 % less CPU time.
 .options reltol=1e-3
+.options klu
 .include benches/two_conversions.inc
 
 * SAMPLED REFERENCES

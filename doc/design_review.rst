@@ -6,7 +6,8 @@ from the kit's model cards and Liberty. A second review of the plan added the
 cases S1 and S2. Two later changes to the architecture, each made after a
 simulation showed its failing case, are listed as A1 and A2. A review of the
 built design, from its schematics, benches and run logs, added L1 to L9, and a
-review of the drawn bank, the routed control and the model added M1 to M10.
+review of the drawn bank, the routed control and the model added M1 to M10,
+and a review of the repairs added N1 to N5, of which N1 and N5 are listed.
 Each finding has a failing case, a severity, the fix that went into the
 design and the test or run that exercises its failing case. The findings cite
 "VARLIN plan review" and its two later parts by number.
@@ -375,3 +376,34 @@ design and the test or run that exercises its failing case. The findings cite
        operating point converges by gmin stepping at every corner.
      - Bench kickback: no run's log holds ngspice's transient fallback.
        hold_residual now includes a first track from 0 V.
+   * - N1
+     - At slow, after 80 C, a point 0.6 mV below s5 of segment 3 read 29
+       against the converter's 28: the fine references hop 25.6 mV at the
+       edge of cycle 12 behind about 62 kOhm and were 0.76 mV short at the
+       fine strobe. With the floorplan's wire estimates the hop left F1
+       1.085 mV short, and s4 was 1.249 mV short at C5's strobe after a
+       0.31 V step of the segment ends, so 1 mV below s4 of segment 7 after
+       0 C read 60 against 59.
+     - Serious
+     - The floorplan's wire estimates on the break taps, the fine taps and
+       the selects. A fifth flash select parks r1 and r2 on vl and r3 on vu
+       from cycle 6, off the sub ladder, so that s4 settles with C5 alone,
+       and C5 strobes in cycle 10, which leaves four cycles for a hop of at
+       most six units. The review's park on s3 to s5 was tried first and
+       left s4 3.9 mV short, since F2 then loaded it too.
+     - Bench step (rows step_error and reference_settling, every corner):
+       the seven inner breaks, s4 of segment 7 after 0 C, and s3 and s5 to
+       s7 of segment 3, on the unsafe side of each. At commit a1d7fab every
+       code was right at tt, slow and fast, and the largest lag was
+       0.356 mV at slow.
+   * - N5
+     - With vhold 0.14 mV below vin, the sub ladder's load and the lag of
+       N1, a point 1 mV from a sub-ladder tap had about 0.27 mV to spare at
+       slow, so a code row alone was close to its edge before any settling
+       fault was added.
+     - Minor
+     - The row reference_settling measures settling apart from the static
+       errors: each comparator's sampled node at its strobe against the
+       settled value of its own tap in the same run.
+     - Bench step (row reference_settling, 0.5 mV, every corner), with its
+       measurement's tests in tests/test_step_bench.py.

@@ -100,9 +100,9 @@ the edge after the fine strobe, 14 cycles (875 ns) after the sample ends.
 | 2 | C1 strobes against the 40 C break, in the second half of the cycle |
 | 3 to 4 | flash references to t1..t3 or t5..t7 |
 | 5 | coarse flash strobe, segment k = 4 C1 + flash count |
-| 6 to 10 | segment ends VL = tk and VU = tk+1 on the sub ladder, flash references to S1..S3 |
-| 11 | C5 strobes against the segment midpoint S4 |
-| 12 to 14 | flash references to S5..S7 if C5 is high |
+| 6 to 9 | segment ends VL = tk and VU = tk+1 on the sub ladder, flash references parked on VL (r1, r2) and VU (r3) |
+| 10 | C5 strobes against the segment midpoint S4 |
+| 11 to 14 | flash references to S1..S3, or to S5..S7 if C5 is high |
 | 15 | fine flash strobe |
 | next 0 | code = 8k + 4 C5 + flash count, valid high for one cycle |
 

@@ -26,6 +26,11 @@ are from the schematic unless a note says otherwise.
   sources give a file called `.so`. The make rule renames it.
 - **Verilator read a comment as a pragma** (BADVLTPRAGMA) because it began with
   the tool's name. The comment was reworded.
+- **Icarus 13 reads a wide concatenation as unknown.** `$isunknown` of a
+  concatenation of known bits gives 1 once it is wider than 32 bits (33 zeros
+  give 1, 32 give 0). The fifth flash select made the logic bench's output
+  check 33 bits wide, and the bench counted 7210 failures on known outputs.
+  The check now takes the reduction XOR, which is x when any bit is x or z.
 - **A missing d_cosim library is no ngspice error.** d_cosim prints a message
   and runs on with every output at 0. The benches then fail through a missing
   valid, and `make control` runs before any co-simulated bench.
@@ -58,6 +63,73 @@ are from the schematic unless a note says otherwise.
 - **Taps sag at fast.** At fast the break taps read 0.1 mV low at the coarse
   strobe after 0 C. A likely cause, not split out, is leakage of the open
   segment switches toward VL and VU, which still hold the previous segment.
+
+- **Fine references and s4 short of their taps at slow (review N1).** The
+  step bench now prints, for each comparator that strobes in its second
+  conversion, the reference held on its sampled node (inn_s, behind the input
+  filter and the sampling switch) at the rise of its strobe against the
+  settled value of the tap that feeds it, and the largest of the eight is the
+  figure of the project's row reference_settling (0.5 mV, every corner). The
+  settled value of a tap is its value at the latest quiet moment before that
+  strobe, in the same run: just before the edge that ends C1's strobe for t4
+  and the coarse taps, and just before the edge that ends C5's strobe for the
+  fine taps. No quiet moment follows C5's strobe before the fine references
+  move, so the settled s4 is the mean of vl and vu at that strobe, which holds
+  because the sub ladder's eight units are equal and carry no DC load. The
+  figure is therefore settling alone and leaves out the static errors of the
+  taps (review N5). Because signoff maps inner names only where a deck places
+  the extracted bank itself, the deck probes the flat names
+  (xdut.xcore.xbank.xf1_inn_s). The step bench now names its point by a code
+  edge (8k is the break at 10k C, 8k + 4 is s4 of segment k), keeps the seven
+  inner breaks as they were, and adds s4 of segment 7 after 0 C (edge 60) and
+  s3, s5, s6 and s7 of segment 3, whose sub-ladder unit is the largest
+  (6.4 mV).
+- **Lag before the fix.** With the floorplan's wire estimates added to
+  spice/varlin_core.spice (break taps 16 to 28 fF, fine taps 6 to 19 fF,
+  selects 50 fF) and the old sequence, the step bench at slow (commit 90370ab
+  with the estimates and the new step deck, extracted bank) gave:
+  - 1 mV below s5 of segment 3 after 80 C (edge 29): the right code, and F1,
+    F2 and F3 1.085, 0.902 and 0.543 mV short at the fine strobe after the
+    hop from s1 to s3 onto s5 to s7 (25.6 mV). C5 was 0.195 mV short.
+  - 1 mV below s4 of segment 7 after 0 C (edge 60): code 60 against the
+    converter's 59, with C5 1.249 mV short of s4. The segment ends step by
+    0.31 V in cycle 6 onto a sub ladder that then carries all four
+    comparators' sampled nodes (about 250 fF each with the input pair's
+    gates), and five cycles did not settle it. No row saw it before, since
+    step_error tested only the breaks.
+- **Attempt 1, r1 to r3 parked on s3, s4 and s5 while C5 decides (the
+  review's proposal).** A fifth select fsel4 and three switches parked the
+  flash references two units from either fine set, built into a scratch
+  co-simulation library and run at slow. The hop then left F1 0.570 mV short
+  at edge 29, and s4, which now carried F2 as well as C5, was 3.944 mV short
+  at C5's strobe at edge 60 (code 60 against 59). A park on the sub ladder
+  adds charge to the very taps that must settle for C5.
+- **Attempt 2, kept: r1 and r2 parked on vl and r3 on vu, C5 in cycle 10.**
+  fsel4 now parks the flash references on the segment ends, which the break
+  ladder drives through the 1 kOhm segment switches, so the sub ladder
+  carries C5 alone while s4 settles, and C5 strobes in cycle 10, which leaves
+  four cycles for the hop. The hop onto a fine tap is then at most six units
+  (vl to s6), rising for r1 and r2 and falling for r3, so the step bench puts
+  its point below s1, s2, s5 and s6 and above s3 and s7. Over the 12 points at
+  tt, slow and fast (36 runs, commit a1d7fab, extracted bank) every code was
+  the converter's own, and reference_settling was 0.356 mV at slow (edge 31),
+  0.058 mV at tt and 0.017 mV at fast. At slow the largest lags are F1 at the
+  fine strobe in segment 3 (0.355 mV after the five-unit hop from vl onto s5,
+  whose tap is the sub ladder's second highest impedance), C5 in segment 7
+  after 0 C (0.232 mV), and the coarse references after the far conversion
+  (at most 0.110 mV, F3 onto t7 after 0 C). t4 never switches, so C1's
+  0.048 mV at slow, the same in every run, is an offset of its sampled node
+  from the tap rather than settling. Its cause was not split out.
+- **Largest step onto each reference.** t4 for C1 has none, since the mux
+  never switches it. r1 to r3 at the coarse strobe step by up to 0.3 V from
+  the last fine taps of a far conversion onto t1 to t3 or t5 to t7. s4 for C5
+  steps with the segment ends, by up to 0.31 V between segments 0 and 7,
+  after a far conversion and after every sleep (review N3), where the mux has
+  left them open. r1 to r3 at the fine strobe hop from the park by five, six
+  and five units onto s5, s6 and s3, largest in segment 3 (32 to 38 mV),
+  where the units are widest.
+- **One conversion after the change.** The conversion bench at slow and 80 C
+  gave code 63 and an error of 0.625 C (commit a1d7fab, extracted bank).
 
 ## Comparator
 - **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
@@ -617,6 +689,22 @@ one transient between its steps instead of solving a new operating point, the
 wake's early release (about 250 of its 1820 ns), whose wake and rail lead lie
 inside those of the other two in every run so far, and a coarser offset search
 in the model's mismatch samples, which serve the stretch row alone.
+
+The step bench's 12 points (the seven inner breaks, s4 of segment 7 and s3,
+s5, s6 and s7 of segment 3) run at tt, slow and fast, 36 runs against 21, and
+the row reference_settling shares them with step_error. At commit a1d7fab,
+two at a time beside other simulations, the 36 runs took 1315 s from deck to
+last log write (27 to 50 s each), so the 15 added runs cost about 9 minutes.
+ngspice's KLU solver (`.options klu`) was tried in the step deck at the point
+1 mV below s5 of segment 3, each run timed in user and system time around
+signoff sim, the two decks side by side:
+
+| Corner | Without KLU (s) | With KLU (s) | Figures |
+|---|---|---|---|
+| slow | 38.7 | 33.6 | the same code and lags to every printed digit |
+| tt | 40.7 | 34.0 | the same code and reference_lag_mv (0.0399 mV), one lag 0.0063 against 0.0064 mV |
+
+The step deck keeps KLU, which takes back about 2 of the 9 minutes.
 
 The offset bench bisects all five comparators in each run, so the
 systematic-offset row costs no runs of its own beyond its six nominal ones.
