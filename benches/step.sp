@@ -70,7 +70,7 @@ echo "code_error_lsb = $&code_error_lsb"
 * - t4 and the coarse taps: just before the edge that ends C1's strobe and selects the
 *   coarse references. The mux draws no DC current, so the taps keep that value.
 * - the fine taps at the fine strobe: just before the edge that ends C5's strobe and moves
-*   r1 to r3 onto their fine taps, after six cycles on the segment.
+*   r1 to r3 onto their fine taps, after five cycles on the segment.
 * - s4 at C5's strobe: the mean of vl and vu at that strobe, since s4 is the centre of eight
 *   equal units that carry no DC load. No quiet moment follows it before the hop.
 * The figure thus holds settling alone, not the static errors of the taps themselves.

@@ -704,7 +704,10 @@ signoff sim, the two decks side by side:
 | slow | 38.7 | 33.6 | the same code and lags to every printed digit |
 | tt | 40.7 | 34.0 | the same code and reference_lag_mv (0.0399 mV), one lag 0.0063 against 0.0064 mV |
 
-The step deck keeps KLU, which takes back about 2 of the 9 minutes.
+The step deck keeps KLU, which takes back about 2 of the 9 minutes. At fast
+the 12 points with KLU (commit a63fd83) gave the same codes and the same
+reference_lag_mv at every point as without it (commit a1d7fab), in 402 against
+411 s of deck-to-log time, which is within the machine's noise.
 
 The offset bench bisects all five comparators in each run, so the
 systematic-offset row costs no runs of its own beyond its six nominal ones.
