@@ -525,6 +525,15 @@ netlists of the run named.
   about 15 % more time, and reltol=1e-3 failed. The wake and header benches
   keep reltol=1e-4 with a 0.25 ns step.
 
+- **Selects loaded as the floorplan runs them.** seg and fsel run 250 to
+  300 um down the bank's r3 end to the mux, about 50 fF each, so the
+  always-on block's constraints and the joined timing load them with 50 fF
+  instead of 20 fF, and the core carries the same estimate on each select.
+  With that load and the fifth flash select, the flow bench at commit a1d7fab
+  gave a setup slack of 2.47 ns (2.61 ns at commit 09f039f), a hold slack of
+  0.0701 ns, no routing violation and no unisolated input, with 20 isolation
+  ANDs in the routed always-on block.
+
 - **make deleted the flow's timing reports** at the end of the clean-clone run
   of commit d4dac88, as intermediate files of the pattern rules, although the
   flow bench reads them. A second `make test` in the same tree would have
