@@ -587,11 +587,20 @@ with the extracted bank (6 um tail) and every other block as schematic.
 | latency (ns) | 875.06 | 875.06 | 875.06 | 875.06 | 1000 |
 | step codes at 10 to 70 C | 8 16 24 31 39 47 55 | 8 16 24 31 39 47 55 | 8 16 24 31 39 47 55 | 8 16 24 31 39 47 55 | the converter's own |
 | decision with the built sources (ns) | 5.99 | 5.46 | 3.93 | 9.96 | 10 |
+| step codes at the 12 points of commit 9cd456c | the converter's own | the converter's own | the converter's own | the converter's own | the converter's own |
+| reference_settling, largest lag (mV) | 0.041 | 0.088 | 0.137 | 0.071 | 0.5 |
 
-The last two rows come from the step and decision benches of commit b438c80
-and e09f849, run once at each crossing with the new sequence and the built
-source impedances. The step codes are those of the piecewise-linear converter
-at every break. Every block works at every crossing and every figure holds. The decision at
+The rows of step codes at 10 to 70 C and of the decision with the built
+sources come from the step and decision benches of commit b438c80 and
+e09f849, run once at each crossing with the new sequence and the built source
+impedances. The step codes are those of the piecewise-linear converter at
+every break. The last two rows come from the step bench of commit 9cd456c,
+with the flash references parked on the segment ends and C5 in cycle 10, at
+the seven inner breaks, s4 of segment 7 and s3, s5, s6 and s7 of segment 3
+(48 runs, extracted bank). Codes 8, 16, 24, 31, 39, 47, 55, 59, 27, 28, 29
+and 31 came out at every crossing, and the largest lag was F1's at the fine
+strobe 1 mV below s5 of segment 3, at fast transistors with slow passives.
+Every block works at every crossing and every figure holds. The decision at
 slow transistors with fast passives is the closest, at 9.98 ns against the
 bank's 10 ns, and slower than the slow corner itself (9.43 ns). Its MIM
 sampling capacitors are at bcs, but the cause was not split out. The command for each row is in the crossings
