@@ -94,8 +94,8 @@ are from the schematic unless a note says otherwise.
   - 1 mV below s4 of segment 7 after 0 C (edge 60): code 60 against the
     converter's 59, with C5 1.249 mV short of s4. The segment ends step by
     0.31 V in cycle 6 onto a sub ladder that then carries all four
-    comparators' sampled nodes (about 250 fF each with the input pair's
-    gates), and five cycles did not settle it. No row saw it before, since
+    comparators' sampled nodes (an estimated 250 fF each with the input
+    pair's gates), and five cycles did not settle it. No row saw it before, since
     step_error tested only the breaks.
 - **Attempt 1, r1 to r3 parked on s3, s4 and s5 while C5 decides (the
   review's proposal).** A fifth select fsel4 and three switches parked the
@@ -128,8 +128,13 @@ are from the schematic unless a note says otherwise.
   left them open. r1 to r3 at the fine strobe hop from the park by five, six
   and five units onto s5, s6 and s3, largest in segment 3 (32 to 38 mV),
   where the units are widest.
-- **One conversion after the change.** The conversion bench at slow and 80 C
-  gave code 63 and an error of 0.625 C (commit a1d7fab, extracted bank).
+- **Other benches after the change.** The conversion bench at slow and 80 C
+  gave code 63 and an error of 0.625 C (commit a1d7fab, extracted bank). The
+  kickback bench at tt, slow and fast, 0 and 80 C (commit fe658f5, extracted
+  bank) gave a peak of 3.26 mV at fast and 0 C, still on r2 at the fine
+  strobe (3.55 mV in the clean-clone run of commit 09f039f), and a hold
+  residual of 0.453 mV at fast and 80 C and 0.446 mV at tt and 80 C (0.450 mV
+  at tt and 80 C before), against 0.5 mV.
 
 ## Comparator
 - **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
