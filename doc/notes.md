@@ -134,7 +134,8 @@ are from the schematic unless a note says otherwise.
   bank) gave a peak of 3.26 mV at fast and 0 C, still on r2 at the fine
   strobe (3.55 mV in the clean-clone run of commit 09f039f), and a hold
   residual of 0.453 mV at fast and 80 C and 0.446 mV at tt and 80 C (0.450 mV
-  at tt and 80 C before), against 0.5 mV.
+  at tt and 80 C before), against 0.5 mV. The codes bench at tt (commit
+  ddff3ca) gave every code of the top segment from its centre.
 
 ## Comparator
 - **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
