@@ -395,7 +395,8 @@ design and the test or run that exercises its failing case. The findings cite
        the seven inner breaks, s4 of segment 7 after 0 C, and s3 and s5 to
        s7 of segment 3, on the unsafe side of each. At commit a1d7fab every
        code was right at tt, slow and fast, and the largest lag was
-       0.356 mV at slow.
+       0.356 mV at slow. At the four crossings (commit 9cd456c, outside CI)
+       every code was right and the largest lag was 0.137 mV.
    * - N5
      - With vhold 0.14 mV below vin, the sub ladder's load and the lag of
        N1, a point 1 mV from a sub-ladder tap had about 0.27 mV to spare at
