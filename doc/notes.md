@@ -135,7 +135,12 @@ are from the schematic unless a note says otherwise.
   strobe (3.55 mV in the clean-clone run of commit 09f039f), and a hold
   residual of 0.453 mV at fast and 80 C and 0.446 mV at tt and 80 C (0.450 mV
   at tt and 80 C before), against 0.5 mV. The codes bench at tt (commit
-  ddff3ca) gave every code of the top segment from its centre.
+  ddff3ca) gave every code of the top segment from its centre. The model
+  bench at tt (commit 3131d89, model against the extracted bank) gave a
+  model agreement of 0 LSB, a duty-cycled current of 0.0884 uA and the
+  stretch row missing_codes at 3, as before. The wake bench at tt (commit
+  3131d89, routed control with the fifth select and its isolation AND) gave
+  a wake of 1155.3 ns and a rail lead of 19.2 ns, with the new code 59.
 
 ## Comparator
 - **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
