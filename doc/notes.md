@@ -141,6 +141,9 @@ are from the schematic unless a note says otherwise.
   stretch row missing_codes at 3, as before. The wake bench at tt (commit
   3131d89, routed control with the fifth select and its isolation AND) gave
   a wake of 1155.3 ns and a rail lead of 19.2 ns, with the new code 59.
+  The loading bench gave a sub_ladder_load of 0.0703 C at fast, and the
+  header bench a droop of 26.5 mV at slow (27.2 mV before), both at commit
+  ea73a74 with the fifth select's driver in the mux and the routed sequencer.
 
 ## Comparator
 - **Systematic offset of -1.7 mV.** The charge of 1 um sampling switches split
