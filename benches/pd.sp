@@ -48,6 +48,7 @@ xhold_fsel0 xdut.gated_fsel0 middle hold
 xhold_fsel1 xdut.gated_fsel1 middle hold
 xhold_fsel2 xdut.gated_fsel2 middle hold
 xhold_fsel3 xdut.gated_fsel3 middle hold
+xhold_fsel4 xdut.gated_fsel4 middle hold
 xhold_valid xdut.gated_valid middle hold
 xhold_load xdut.gated_load middle hold
 
@@ -71,7 +72,7 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 * there (down to -50 mV at fast), likely coupled down as the rail collapses.
 * Each measure starts from a value that fails the test, which a failed measure keeps.
 .control
-set held_nets = ( gated_sample gated_ladder_en gated_strobe_c1 gated_strobe_c5 gated_strobe_f gated_seg0 gated_seg1 gated_seg2 gated_seg3 gated_seg4 gated_seg5 gated_seg6 gated_seg7 gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_valid gated_load )
+set held_nets = ( gated_sample gated_ladder_en gated_strobe_c1 gated_strobe_c5 gated_strobe_f gated_seg0 gated_seg1 gated_seg2 gated_seg3 gated_seg4 gated_seg5 gated_seg6 gated_seg7 gated_fsel0 gated_fsel1 gated_fsel2 gated_fsel3 gated_fsel4 gated_valid gated_load )
 foreach net $held_nets
   save v(xdut.$net)
 end
