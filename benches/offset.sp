@@ -71,56 +71,89 @@ xbank vhold t4 s4 r1 r2 r3 strobe strobe strobe c1 c5 f1 f2 f3 vdd 0 varlin_comp
 * The operating point always needs gmin stepping here, so the direct attempt is skipped.
 .options noopiter
 
+* DECISION WATCH
+* decided turns positive once every latch has split by more than 0.85 vdd and every output lies
+* on the side of mid-rail that its latch chose, a little past the test that each step applies at
+* its end (0.8 vdd). Each step's transient stops there, because the timepoints after the decision
+* were about a quarter of each step's.
+.func settled(decide_p, decide_n, output) {min(abs(decide_p - decide_n)/vdd - 0.85, (decide_p - decide_n)*(output - vdd/2)/(vdd*vdd))}
+bdecided decided 0 v = {min(min(min(settled(v(xbank.xc1.decide_p), v(xbank.xc1.decide_n), v(c1)),
++ settled(v(xbank.xc5.decide_p), v(xbank.xc5.decide_n), v(c5))),
++ min(settled(v(xbank.xf1.decide_p), v(xbank.xf1.decide_n), v(f1)),
++ settled(v(xbank.xf2.decide_p), v(xbank.xf2.decide_n), v(f2)))),
++ settled(v(xbank.xf3.decide_p), v(xbank.xf3.decide_n), v(f3)))}
+
+* The nodes are saved in the netlist, because reset drops the saves and stops of the control section.
+.save v(xbank.xc1.decide_p) v(xbank.xc1.decide_n) v(c1)
+.save v(xbank.xc5.decide_p) v(xbank.xc5.decide_n) v(c5)
+.save v(xbank.xf1.decide_p) v(xbank.xf1.decide_n) v(f1)
+.save v(xbank.xf2.decide_p) v(xbank.xf2.decide_n) v(f2)
+.save v(xbank.xf3.decide_p) v(xbank.xf3.decide_n) v(f3)
+.save v(decided)
+
 .csparam supply = {vdd}
 .csparam level = {vcm}
 
 .control
-save v(xbank.xc1.decide_p) v(xbank.xc1.decide_n) v(c1)
-save v(xbank.xc5.decide_p) v(xbank.xc5.decide_n) v(c5)
-save v(xbank.xf1.decide_p) v(xbank.xf1.decide_n) v(f1)
-save v(xbank.xf2.decide_p) v(xbank.xf2.decide_n) v(f2)
-save v(xbank.xf3.decide_p) v(xbank.xf3.decide_n) v(f3)
-
 * SEARCH
-* Steps 0 to 7 bisect each threshold over +-16 mV with the latches holding a low decision. Steps
-* 8 and 9 decide at the two ends of that last interval with the latches holding a high decision.
-* A comparator without hysteresis decides low at the lower end and high at the upper one, and
-* then both thresholds lie in the one interval. A comparator that crosses an end is searched on
-* over the 1 mV beyond it, first one interval out, because hysteresis is usually that small, then
-* by bisection, and a larger hysteresis gives no result. Every step decides all five comparators
-* from a fresh operating point. A comparator whose latch has not decided by the end, or whose
-* output disagrees with its latch, gives no result. Steps of up to 0.5 ns after the decision
-* moved no offset by more than the last step of the search.
+* Each threshold is bisected 7 times over a window of 16 mV with the latches holding a low
+* decision, to a last interval of 125 uV. The first window is +-8 mV, about 3.5 times the largest
+* offset sigma of the clean-clone runs (2.24 mV). A comparator that decided the same way at every
+* step of its window lies beyond it, and is bisected again over the next 16 mV out, to +-40 mV,
+* while the others are parked 1 mV below their last interval. Beyond 40 mV it gives no result.
+* Two steps then decide at the two ends of the last interval with the latches holding a high
+* decision. A comparator without hysteresis decides low at the lower end and high at the upper
+* one, and then both thresholds lie in the one interval. A comparator that crosses an end is
+* searched on over the 1 mV beyond it, first one interval out, because hysteresis is usually that
+* small, then by bisection, and a larger hysteresis gives no result. Every step decides all five
+* comparators from a fresh operating point. A comparator whose latch has not decided by the end,
+* or whose output disagrees with its latch, gives no result. Steps of up to 0.5 ns after the
+* decision moved no offset by more than the last step of the search.
+stop when v(decided) gt 0
+let span = 16e-3
+let reach = 40e-3
+let interval = span / 2^7
 let window = 1e-3
-let interval = 32e-3 / 2^8
 foreach name c1 c5 f1 f2 f3
-  let low_{$name} = -16e-3
-  let high_{$name} = 16e-3
+  let bottom_{$name} = -span / 2
+  let top_{$name} = span / 2
+  let low_{$name} = bottom_{$name}
+  let high_{$name} = top_{$name}
+  let bisecting_{$name} = 1
+  let shift_{$name} = 0
   let failed_{$name} = 0
   let outside_{$name} = 0
 end
 
-let step = 0
+* Stage 0 bisects with the latches low, 1 and 2 decide at the ends of the last interval with them
+* high, 3 tries one interval out and 4 bisects the 1 mV beyond.
+let stage = 0
+let pass_step = 0
 let searching = 1
 while searching
-  if step = 8
+  if stage = 1
     alterparam held_start = 1
     reset
+    stop when v(decided) gt 0
   end
   foreach name c1 c5 f1 f2 f3
-    if step < 8
+    if stage = 0
       let trial_{$name} = (low_{$name} + high_{$name}) / 2
+      let bisecting = bisecting_{$name}
+      if bisecting eq 0
+        let trial_{$name} = low_{$name} - window
+      end
     end
-    if step = 8
+    if stage = 1
       let trial_{$name} = low_{$name}
     end
-    if step = 9
+    if stage = 2
       let trial_{$name} = high_{$name}
     end
-    if step = 10
+    if stage = 3
       let trial_{$name} = first_{$name}
     end
-    if step > 10
+    if stage = 4
       let trial_{$name} = (low_after_high_{$name} + high_after_high_{$name}) / 2
     end
   end
@@ -152,17 +185,20 @@ while searching
       let failed_{$name} = 1
     end
     let high_decision = split gt 0
-    if step < 8
-      if high_decision
-        let high_{$name} = trial_{$name}
-      else
-        let low_{$name} = trial_{$name}
+    let bisecting = bisecting_{$name}
+    if stage = 0
+      if bisecting
+        if high_decision
+          let high_{$name} = trial_{$name}
+        else
+          let low_{$name} = trial_{$name}
+        end
       end
     end
-    if step = 8
+    if stage = 1
       let high_at_low_{$name} = high_decision
     end
-    if step = 9
+    if stage = 2
       let high_at_low = high_at_low_{$name}
       let low_at_high = 1 - high_decision
       if high_at_low and low_at_high
@@ -184,7 +220,7 @@ while searching
       end
     end
     let moved = 0
-    if step > 9
+    if stage > 2
       let moved = outside_{$name}
     end
     if moved
@@ -197,8 +233,46 @@ while searching
   end
   destroy {$run}
 
-  let step = step + 1
-  if step > 9
+  * NEXT STAGE
+  * A window ends beyond its threshold when every step decided one way. The next window out keeps
+  * the last interval of this one, where the threshold may still lie, and is not searched back.
+  let finished = stage
+  if stage = 0
+    let pass_step = pass_step + 1
+  end
+  if pass_step = 7
+    let pass_step = 0
+    let stage = 1
+    foreach name c1 c5 f1 f2 f3
+      let bisecting = bisecting_{$name}
+      if bisecting
+        let bisecting_{$name} = 0
+        let above = (high_{$name} eq top_{$name}) and (shift_{$name} ge 0)
+        let below = (low_{$name} eq bottom_{$name}) and (shift_{$name} le 0)
+        if above or below
+          let shift_{$name} = above - below
+          let bottom_{$name} = bottom_{$name} + shift_{$name} * (span - interval)
+          let top_{$name} = top_{$name} + shift_{$name} * (span - interval)
+          let low_{$name} = bottom_{$name}
+          let high_{$name} = top_{$name}
+          let edge = abs(top_{$name} + bottom_{$name}) / 2 + span / 2
+          if edge gt reach + interval
+            let failed_{$name} = 1
+          else
+            let bisecting_{$name} = 1
+            let stage = 0
+          end
+        end
+      end
+    end
+  end
+  if finished > 0
+    let stage = stage + 1
+  end
+  if stage > 4
+    let stage = 4
+  end
+  if finished > 1
     let searching = 0
     foreach name c1 c5 f1 f2 f3
       let wide = outside_{$name} and (high_after_high_{$name} - low_after_high_{$name} gt 1.01 * interval)
@@ -210,18 +284,17 @@ while searching
 end
 
 * RESULTS
-* A threshold against an end of its range means that it lies beyond it. A comparator's offset is
+* A comparator's offset is
 * the centre of its two thresholds. systematic_mv is the largest threshold magnitude of the five
 * after either decision, so it needs all five.
 let found = 0
 let systematic_mv = 0
 let hysteresis_mv = 0
-let reach = 1000 * window - 0.05
+let spread = 1000 * window - 0.05
 foreach name c1 c5 f1 f2 f3
   let after_low = 1000 * (low_{$name} + high_{$name}) / 2
   let after_high = 1000 * (low_after_high_{$name} + high_after_high_{$name}) / 2
-  let usable = (failed_{$name} eq 0) and (abs(after_low) lt 15.9)
-  let usable = usable and (abs(after_high - after_low) lt reach)
+  let usable = (failed_{$name} eq 0) and (abs(after_high - after_low) lt spread)
   let usable_{$name} = usable
   if usable
     let offset = (after_low + after_high) / 2

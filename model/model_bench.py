@@ -16,7 +16,6 @@ OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 TEMPERATURES = [5.0 * k for k in range(17)]
 COMPARATORS = ["c1", "c5", "f1", "f2", "f3"]
 OFFSET_LEVELS = (0.07, 0.40)
-OFFSET_STEPS = 7               # low-start steps over +-8 mV, a last interval of 125 uV
 CODES = 64
 VALID_TO_READ = 20e-9          # code read 20 ns after valid, as in the conversion bench
 HOLD_LEVELS = ("low", "mid", "high")
@@ -140,25 +139,14 @@ def offset_deck(text, flat, levels=OFFSET_LEVELS):
     search = text[start + len("\n.control"):end]
     if not re.search(r"(?m)^vref_source .*\{vcm\}", circuit) or "level" not in search:
         raise BenchError("the offset bench no longer drives vref_source from level")
-
-    # The search is halved to +-8 mV with one low-start step fewer, which keeps its 125 uV
-    # resolution and the mismatch sample's CPU time inside its budget. Step numbers from 8 on
-    # are the checks after a high decision and move down by one with it.
-    for old, new, count in [("= -16e-3", "= -8e-3", 1), ("= 16e-3", "= 8e-3", 1),
-                            ("32e-3 / 2^8", f"16e-3 / 2^{OFFSET_STEPS}", 1), ("lt 15.9", "lt 7.9", 1)]:
-        if search.count(old) != count:
-            raise BenchError(f"the offset bench's search has changed at '{old}'")
-        search = search.replace(old, new)
-    steps = re.findall(r"\bif step (?:<|=|>) \d+", search)
-    if sorted(set(steps)) != ["if step < 8", "if step = 10", "if step = 8", "if step = 9", "if step > 10", "if step > 9"]:
-        raise BenchError("the offset bench's search has changed in its step numbers")
-    shift = 8 - OFFSET_STEPS
-    search = re.sub(r"\bif step (<|=|>) (\d+)", lambda match: f"if step {match[1]} {int(match[2]) - shift}", search)
+    if not re.search(r"(?m)^stop when v\(decided\)", search):
+        raise BenchError("the offset bench's search no longer sets its stop after a reset")
 
     control = [".control"]
     for level in levels:
         # The search resets the circuit before its high-start steps, which would undo an
-        # alter, so the level is a parameter of the circuit.
+        # alter, so the level is a parameter of the circuit. The search sets its own stop,
+        # which the reset here drops.
         control += [
             f"alterparam vcm = {level}",
             "alterparam held_start = 0",

@@ -236,17 +236,16 @@ def test_offsets_missing_one_fails():
 def test_offset_deck_runs_both_levels_with_renamed_nets():
     text = (ROOT / "benches" / "offset.sp").read_text()
     deck = bench.offset_deck(text, flat=True)
-    assert deck.count("if step < 7") == 4 and deck.count("if step = 7") == 6
-    assert deck.count("if step > 9") == 2 and "step > 10" not in deck and "step < 8" not in deck
-    assert deck.count("= -8e-3") == 2 and deck.count("16e-3 / 2^7") == 2
+    control = deck[deck.index("\n.control"):]
+    assert control.count("let span = 16e-3") == 2 and control.count("stop when v(decided)") == 4
+    assert control.index("alterparam vcm = 0.07") < control.index("stop when v(decided)") < control.index("alterparam vcm = 0.4")
     assert deck.count("alterparam held_start = 0") == 2
-    assert "alterparam vcm = 0.07" in deck and "alterparam vcm = 0.4" in deck
     assert "xbank.xc1_decide_p" in deck and "xbank.xc1.decide_p" not in deck
     assert "xbank.xc1.decide_p" in bench.offset_deck(text, flat=False)
     with pytest.raises(bench.BenchError):
-        bench.offset_deck(text.replace("if step = 10", "if step = 11"), flat=True)
+        bench.offset_deck(text.replace("stop when v(decided)", "* stop when v(decided)"), flat=True)
     with pytest.raises(bench.BenchError):
-        bench.offset_deck(text.replace("32e-3 / 2^8", "32e-3 / 2^9"), flat=True)
+        bench.offset_deck(text.replace("{vcm}", "{vref}"), flat=True)
 
 
 def test_model_points_reject_unknown_codes():

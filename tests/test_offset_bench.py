@@ -181,3 +181,27 @@ def test_comparator_that_never_decides_gives_no_bank_figures(tmp_path, dead):
     assert "systematic_mv" not in found
     assert "hysteresis_mv" not in found
     assert ("offset_mv" in found) == (name != "f1")
+
+
+# THRESHOLDS BEYOND THE FIRST WINDOW
+# The first window is +-8 mV. Each offset below lies off the grid of the search.
+@pytest.mark.parametrize("offsets", [
+    {"c1": 11.3, "c5": -2.04, "f1": 0.47, "f2": 2.96, "f3": -12.7},
+    {"c1": -12.7, "c5": -2.04, "f1": 0.47, "f2": 2.96, "f3": 11.3},
+    {"c1": 7.95, "c5": 26.1, "f1": -30.6, "f2": -7.95, "f3": -23.8},
+], ids=["one_out", "one_out_swapped", "two_out"])
+def test_threshold_beyond_the_first_window_is_found(tmp_path, offsets):
+    found = fake_offsets(tmp_path, offsets, KNOWN_HYSTERESIS)
+    for name in COMPARATORS:
+        assert found[f"offset_{name}_mv"] == [pytest.approx(offsets[name], abs=RESOLUTION_MV)]
+    largest = max(abs(offsets[name]) + abs(KNOWN_HYSTERESIS[name]) / 2 for name in COMPARATORS)
+    assert found["systematic_mv"] == [pytest.approx(largest, abs=RESOLUTION_MV)]
+    assert found["offset_mv"] == found["offset_f1_mv"]
+
+
+@pytest.mark.parametrize("offset", [45.0, -45.0])
+def test_threshold_beyond_the_reach_gives_no_bank_figures(tmp_path, offset):
+    found = fake_offsets(tmp_path, dict(KNOWN_OFFSETS, f2=offset), KNOWN_HYSTERESIS)
+    assert "offset_f2_mv" not in found
+    assert "systematic_mv" not in found
+    assert found["offset_c1_mv"] == [pytest.approx(1.03, abs=RESOLUTION_MV)]
