@@ -99,16 +99,16 @@ bdecided decided 0 v = {min(min(min(settled(v(xbank.xc1.decide_p), v(xbank.xc1.d
 * Each threshold is bisected 7 times over a window of 16 mV with the latches holding a low
 * decision, to a last interval of 125 uV. The first window is +-8 mV, about 3.5 times the largest
 * offset sigma of the clean-clone runs (2.24 mV). A comparator that decided the same way at every
-* step of its window lies beyond it, and is bisected again over the next 16 mV out, to +-40 mV,
-* while the others are parked 1 mV below their last interval. Beyond 40 mV it gives no result.
+* step of its window may lie beyond it, and is bisected again over the 16 mV beyond, which keep the
+* window's last interval, to +-40 mV, while the others are parked 1 mV below their last interval.
+* Beyond 40 mV it gives no result.
 * Two steps then decide at the two ends of the last interval with the latches holding a high
 * decision. A comparator without hysteresis decides low at the lower end and high at the upper
 * one, and then both thresholds lie in the one interval. A comparator that crosses an end is
 * searched on over the 1 mV beyond it, first one interval out, because hysteresis is usually that
 * small, then by bisection, and a larger hysteresis gives no result. Every step decides all five
 * comparators from a fresh operating point. A comparator whose latch has not decided by the end,
-* or whose output disagrees with its latch, gives no result. Steps of up to 0.5 ns after the
-* decision moved no offset by more than the last step of the search.
+* or whose output disagrees with its latch, gives no result.
 stop when v(decided) gt 0
 let span = 16e-3
 let reach = 40e-3

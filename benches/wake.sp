@@ -1,4 +1,4 @@
-VARLIN wake from power-down to the first valid code at three release phases
+VARLIN wake from power-down to the first valid code at two release phases
 .include spice/varlin_core.spice
 .include spice/varlin.spice
 .include spice/varlin_power_switch.spice
@@ -7,27 +7,27 @@ VARLIN wake from power-down to the first valid code at three release phases
 .include benches/environment.inc
 
 * RELEASE PHASES
-* clk falls at 125.1 ns and every 62.5 ns after. pd is released three times:
-*   early   115.1 ns, 10 ns before a clk fall, so the clock stop passes a full first edge
-*   runt    runt_lead before the fall at 375.1 ns, so the first edge is a runt
-*   low     2 ns after the fall at 625.1 ns, the longest wait for a clk edge
-* pd rises again at 200 and 450 ns, after awake and before the sequencer's first
-* edge, so the first two releases stop at awake and the third runs to its first
-* valid code. From awake to valid every release takes the same count of clk edges,
-* so the first two wake times are their release to awake plus the third's awake to
-* valid. Three releases run to valid took over 29 CPU-minutes at slow.
+* clk falls at 125.1 ns and every 62.5 ns after. pd is released twice:
+*   runt    runt_lead before the fall at 125.1 ns, so the first edge is a runt
+*   low     2 ns after the fall at 375.1 ns, the longest wait for a clk edge
+* pd rises again at 200 ns, after awake and before the sequencer's first edge, so the
+* first release stops at awake and the second runs to its first valid code. From
+* awake to valid every release takes the same count of clk edges, so the runt wake
+* time is its release to awake plus the second's awake to valid.
+* A third release, 10 ns before a clk fall, was dropped. At every corner its wake time
+* lay 50.5 ns under the low release's and its rail lead about 9 ns over the runt's.
 * At slow the runt clocked the synchronizer with pd released 0.40 ns before the fall
 * and did not at 0.35 ns. The other corners' gates are faster, so 0.6 ns keeps the
 * runt case everywhere with 0.2 ns to spare.
 .param runt_lead = 0.6n
-.param runt_release = {375.1n - runt_lead}
+.param runt_release = {125.1n - runt_lead}
 
 * THERMISTOR AND POWER-DOWN
 * The macro leaves reset in power-down with code 0. The thermistor moves to the
 * centre of code 59 while the macro sleeps, and the first valid code must be 59.
 vtemperature temperature 0 pwl(0 0 102n 0 110n {code_temp(59)})
-vpowerdown pd_source 0 pwl(0 {vdd} 115n {vdd} 115.2n 0 200n 0 200.2n {vdd}
-+ {runt_release - 0.1n} {vdd} {runt_release + 0.1n} 0 450n 0 450.2n {vdd} 627n {vdd} 627.2n 0)
+vpowerdown pd_source 0 pwl(0 {vdd} {runt_release - 0.1n} {vdd} {runt_release + 0.1n} 0 200n 0 200.2n {vdd}
++ 377n {vdd} 377.2n 0)
 
 * MACRO
 xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varlin
@@ -37,10 +37,14 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 * node by 4 uV in a microsecond. 1 TOhm was enough for the first routed netlists only.
 .options rshunt=1e11
 
+* KLU takes the matrix factoring from about a sixth of this deck's time to a twentieth,
+* with the same figures.
+.options klu
+
 * With a 1 ns maximum step, runs at slow that released pd 0.35 and 0.8 ns before the
 * clk fall stopped on a time step too small while the rail came up. With 0.25 ns they
 * ran, at about 15 % more time.
-.tran 0.1n 1820n 0 0.25n
+.tran 0.1n 1570n 0 0.25n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(pd) v(clk)
 + v(xdut.vdd_seq) v(xdut.awake) v(xdut.sample) v(xdut.strobe_c1) v(xdut.strobe_c5) v(xdut.strobe_f)
 
@@ -58,11 +62,11 @@ let code_now = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) 
 * pd rises again. The last release must give code 59 at its first valid.
 let phase = 0
 let complete = 1
-foreach name early runt low
+foreach name runt low
   let phase = phase + 1
-  let search_from = (phase eq 2)*300n + (phase eq 3)*550n
-  let search_to = (phase eq 1)*200n + (phase eq 2)*450n + (phase eq 3)*1820n
-  let clock_high = phase lt 3
+  let search_from = (phase eq 1)*100n + (phase eq 2)*300n
+  let search_to = (phase eq 1)*200n + (phase eq 2)*1570n
+  let clock_high = phase lt 2
 
   let release = -1
   let rail_up = -1
@@ -102,19 +106,15 @@ if complete
 end
 
 * FIGURES
-* Only when all three releases and the first valid code gave their figures.
+* Only when both releases and the first valid code gave their figures.
 if complete and (code_after eq 59)
   let awake_to_valid = first_valid - awake_low
-  let wake_early = 1e9*(awake_early - release_early + awake_to_valid)
   let wake_runt = 1e9*(awake_runt - release_runt + awake_to_valid)
   let wake_low = 1e9*(first_valid - release_low)
-  echo "wake_early_ns = $&wake_early"
   echo "wake_runt_ns = $&wake_runt"
   echo "wake_low_ns = $&wake_low"
-  let wake_worst = (wake_early + wake_runt + abs(wake_early - wake_runt))/2
-  let wake_worst = (wake_worst + wake_low + abs(wake_worst - wake_low))/2
-  let lead_least = (rail_lead_early + rail_lead_runt - abs(rail_lead_early - rail_lead_runt))/2
-  let lead_least = (lead_least + rail_lead_low - abs(lead_least - rail_lead_low))/2
+  let wake_worst = (wake_runt + wake_low + abs(wake_runt - wake_low))/2
+  let lead_least = (rail_lead_runt + rail_lead_low - abs(rail_lead_runt - rail_lead_low))/2
   echo "wake_ns = $&wake_worst"
   echo "rail_lead_ns = $&lead_least"
 else
@@ -122,7 +122,7 @@ else
 end
 
 * WAVEFORMS FOR THE DATASHEET
-* All three releases. The wake diagram draws the last, which runs to valid.
+* Both releases. The wake diagram draws the last, which runs to valid.
 set wr_singlescale
 set wr_vecnames
 wrdata wake_waveforms.txt v(clk) v(pd) v(xdut.vdd_seq) v(xdut.awake) v(xdut.sample) v(xdut.strobe_c1) v(xdut.strobe_c5) v(xdut.strobe_f) v(valid)

@@ -39,7 +39,7 @@ def read_waveforms(path):
 
 def last_release(columns, before=100e-9):
     """The samples from shortly before the last fall of pd to the end. The bench
-    releases pd three times and only the last release runs to the first valid code,
+    releases pd more than once and only the last release runs to the first valid code,
     so the diagram shows that one, with its time counted from the window's start."""
     times = columns["time"]
     pd = columns["v(pd)"]

@@ -4,10 +4,9 @@ from benchdeck import ROOT, figures, run_deck
 
 FAKE = ROOT / "tests" / "cases" / "fake_wake_macro.spice"
 
-# Releases at 115.1, 374.5 and 627.1 ns
-TIMELINE = {"fake_rail1": 140e-9, "fake_awake1": 157e-9,
-            "fake_rail2": 395e-9, "fake_awake2": 407e-9,
-            "fake_rail3": 650e-9, "fake_awake3": 720e-9, "fake_valid": 1782e-9}
+# Releases at 124.5 and 377.1 ns
+TIMELINE = {"fake_rail1": 145e-9, "fake_awake1": 157e-9,
+            "fake_rail2": 400e-9, "fake_awake2": 470e-9, "fake_valid": 1532e-9}
 
 
 def wake(tmp_path, deck="wake.sp", **changes):
@@ -18,40 +17,37 @@ def wake(tmp_path, deck="wake.sp", **changes):
 
 def test_known_figures(tmp_path):
     found = wake(tmp_path)
-    # 1062 ns from the last awake to valid, added to each release's own awake
-    assert found["wake_early_ns"][0] == pytest.approx(41.9 + 1062, abs=0.5)
+    # 1062 ns from the last awake to valid, added to the runt release's own awake
     assert found["wake_runt_ns"][0] == pytest.approx(32.5 + 1062, abs=0.5)
     assert found["wake_low_ns"][0] == pytest.approx(1154.9, abs=0.5)
-    assert found["rail_lead_early_ns"][0] == pytest.approx(17.0, abs=0.5)
     assert found["rail_lead_runt_ns"][0] == pytest.approx(12.0, abs=0.5)
     assert found["rail_lead_low_ns"][0] == pytest.approx(70.0, abs=0.5)
     assert found["wake_ns"] == [pytest.approx(1154.9, abs=0.5)]
     assert found["rail_lead_ns"] == [pytest.approx(12.0, abs=0.5)]
+    assert "wake_early_ns" not in found
 
 
 @pytest.mark.parametrize("changes, worst", [
     ({}, 1154.9),
-    ({"fake_awake3": 660e-9}, 41.9 + 1122),
-    ({"fake_awake3": 660e-9, "fake_awake1": 160e-9, "fake_awake2": 430e-9}, 55.5 + 1122),
-    ({"fake_awake3": 660e-9, "fake_awake1": 170e-9, "fake_awake2": 410e-9}, 54.9 + 1122),
+    ({"fake_awake2": 410e-9, "fake_awake1": 170e-9}, 45.5 + 1122),
+    ({"fake_awake2": 410e-9, "fake_awake1": 190e-9}, 65.5 + 1122),
 ])
-def test_longest_wake_of_the_three(tmp_path, changes, worst):
+def test_longer_wake_of_the_two(tmp_path, changes, worst):
     assert wake(tmp_path, **changes)["wake_ns"] == [pytest.approx(worst, abs=0.5)]
 
 
 @pytest.mark.parametrize("changes, least", [
     ({"fake_rail1": 150e-9}, 7.0),
-    ({"fake_rail2": 400e-9}, 7.0),
-    ({"fake_rail2": 390e-9, "fake_rail3": 710e-9}, 10.0),
-    ({"fake_rail2": 390e-9, "fake_awake1": 160e-9}, 17.0),
-    ({"fake_rail2": 390e-9, "fake_awake1": 150e-9}, 10.0),
+    ({"fake_rail2": 463e-9}, 7.0),
+    ({"fake_rail1": 140e-9, "fake_rail2": 460e-9}, 10.0),
+    ({"fake_rail1": 140e-9, "fake_awake2": 405e-9}, 5.0),
 ])
-def test_shortest_rail_lead_of_the_three(tmp_path, changes, least):
+def test_shorter_rail_lead_of_the_two(tmp_path, changes, least):
     assert wake(tmp_path, **changes)["rail_lead_ns"] == [pytest.approx(least, abs=0.5)]
 
 
 def test_late_rail_gives_a_negative_lead(tmp_path):
-    assert wake(tmp_path, fake_rail2=415e-9)["rail_lead_ns"] == [pytest.approx(-8.0, abs=0.5)]
+    assert wake(tmp_path, fake_rail1=165e-9)["rail_lead_ns"] == [pytest.approx(-8.0, abs=0.5)]
 
 
 @pytest.mark.parametrize("code", [0, 58, 60])
@@ -64,8 +60,8 @@ def test_old_or_wrong_code_gives_no_figure(tmp_path, code):
 @pytest.mark.parametrize("changes", [
     {"fake_valid": 1.0},
     {"fake_awake1": 1.0},
-    {"fake_awake2": 460e-9},
-    {"fake_rail3": 1.0},
+    {"fake_awake1": 210e-9},
+    {"fake_rail2": 1.0},
     {"fake_rail_down": 0},
 ])
 def test_missing_edge_or_raised_rail_gives_no_figure(tmp_path, changes):
@@ -80,6 +76,6 @@ def test_runt_release_with_clk_low_gives_no_figure(tmp_path):
     line = next(line for line in text.splitlines() if line.startswith(".param runt_lead ="))
     deck = tmp_path / "wake_late.sp"
     deck.write_text(text.replace(line, ".param runt_lead = -3n"))
-    found = wake(tmp_path, deck=str(deck), fake_rail2=400e-9, fake_awake2=440e-9)
+    found = wake(tmp_path, deck=str(deck), fake_rail1=150e-9, fake_awake1=190e-9)
     assert "rail_lead_runt_ns" not in found
     assert "wake_ns" not in found

@@ -122,12 +122,15 @@ synchronizer's first.
 
 ![Wake from power-down](plots/varlin_wake.png)
 
-The wake bench releases pd three times at every corner: 10 ns before a clk
-fall, 0.6 ns before one, where the clock stop passes a runt first edge that
-still clocks the synchronizer, and 2 ns after one, with clk low. At slow the
-runt clocks the synchronizer when pd falls 0.40 ns or more before the clk fall,
-and not at 0.35 ns, where the release counts as one with clk low. The diagram
-shows the release with clk low.
+The wake bench releases pd twice at every corner: 0.6 ns before a clk fall,
+where the clock stop passes a runt first edge that still clocks the
+synchronizer, and 2 ns after one, with clk low. At slow the runt clocks the
+synchronizer when pd falls 0.40 ns or more before the clk fall, and not at
+0.35 ns, where the release counts as one with clk low. The diagram shows the
+release with clk low. The early column of the table comes from a third
+release, 10 ns before a clk fall, which the bench ran in the run of commit
+09f039f and has since dropped, because its figures lay inside those of the
+other two at every corner.
 
 | Corner | pd release to first valid code: early, runt, clk low | Rail up before awake: early, runt, clk low |
 |---|---|---|
