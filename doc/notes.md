@@ -612,14 +612,159 @@ Cuts made, each with the figures it moved:
   as one alone (14.1 against 14.1 to 14.6 s), so fewer jobs at a time would
   not help.
 
-Still to cut, in order of size: a search in the offset bench that continues
-one transient between its steps instead of solving a new operating point, the
-wake's early release (about 250 of its 1820 ns), whose wake and rail lead lie
-inside those of the other two in every run so far, and a coarser offset search
-in the model's mismatch samples, which serve the stretch row alone.
-
 The offset bench bisects all five comparators in each run, so the
 systematic-offset row costs no runs of its own beyond its six nominal ones.
-Each run takes 8 steps over +-16 mV with the latches holding a low decision,
-to a last interval of 125 uV, and two or more with them holding a high one.
-Alone on the machine a run takes about 14 s.
+
+### Where a run's time goes
+We ran each large bench once at one corner with `rusage all` after its
+analysis, on the decks of commit 90370ab, while other simulations shared the
+machine. CPU times come from `/usr/bin/time` around `signoff sim` (ngspice plus
+about 2 s of signoff's own), and the load, factor and solve times from
+ngspice.
+
+| Bench, run | CPU s | Iterations | Accepted / rejected timepoints | Where it goes |
+|---|---|---|---|---|
+| offset, tt, nominal, 0.07 V, 10 steps | 16.8 | per step 83 op, 509 transient | per step 117 / 32 over 20 ns | per step 0.19 s op, 1.04 s transient, 85 % of it device load; 1.3 s parsing once |
+| wake, tt, three releases, 1820 ns | 894 | 45851 | 12597 / 2246 | load 692 s, factor 140 s, solve 22 s |
+| wake, slow | 958 | 48119 | 12578 / 2512 | load 749 s, factor 139 s, solve 22 s |
+| wake, fast | 831 | 44382 | 12479 / 2262 | load 665 s, factor 103 s, solve 17 s |
+| model, mismatch sample (tt, seeds 1 and 2) | 33.7, 33.2 | | | the doubled offset search 33.1 and 32.7 s, the rest under 1 s |
+| conversion, tt, 25 C | 30.3 | | | |
+| step, tt, 40 C break | 36.2 | | | |
+| kickback, tt, 0 C | 58.7 | | | |
+| latency, slow | 74.9 | | | |
+
+In an offset step the latches have decided by about 6 ns of the 20 ns
+transient, and the 28 timepoints after that were a quarter of the step's. The
+wake deck takes at least four timepoints a nanosecond from its 0.25 ns step
+limit, and 16 % of its time is matrix factoring, which KLU cuts. Repeats of
+the same offset run took 15.4 to 20.5 s, so single runs differ by up to about
+15 % on a shared machine, and a change smaller than that needs the
+iteration counts behind it.
+
+### Solver, deck by deck
+We ran each candidate with `.options klu` added and without it, at one point
+of its row at tt and slow (and fast where cheap), and compared the figures,
+the CPU time and the logs. No run fell back to a transient operating point.
+
+| Deck, point | Corner | CPU s, default / KLU | Figures | Kept |
+|---|---|---|---|---|
+| wake, both releases | slow | 779.3 / 701.7 | the same to 0.1 ns | KLU |
+| current | tt | 482.2 / 334.2 | 43.557 / 43.563 uA | KLU |
+| model/control_wake.sp, alone | tt | 311.7 / 290.2 (ngspice alone) | wake charge 48.0436 / 48.0425 pC, power-down 8.534 nA in both | default |
+| conversion, 25 C | tt / slow | 30.3 / 32.7, 37.3 / 33.7 | error 0.625 C, code 19 in all | default |
+| conversion, 80 C | fast | 37.6 / 30.5 | error 0.625 C | default |
+| kickback, 0 C | tt / slow | 58.7 / 48.8, 66.8 / 67.1 | 2.99551 / 2.99553 mV, residual 0.10446 / 0.10421 mV at tt, the same at slow | default |
+| codes, code 60 | tt | 36.9 / 32.5 | 0 LSB | default |
+| latency | slow | 74.9 / 63.5 | 875.06 ns | default |
+| offset, nominal, 0.07 V | tt / slow | 14.6 / 16.0, 16.1 / 42.2 (ngspice alone) | the same | default |
+
+KLU speeds the matrix factoring, which is a small share of the co-simulated
+and offset decks, where nearly all the time is the PSP device load. There the
+differences lie within the spread of repeated runs, the offset bench at slow
+took 2.6 times as long, and KLU met a singular matrix before gmin stepping in
+the operating points of the conversion at slow and fast, the latency at slow
+and the kickback at tt, where the default solver converged directly or by
+gmin stepping without one. Those decks keep the default solver. The model's
+gate-level wake deck gained 7 %, also within the spread, and keeps the
+default solver too. The wake and current decks hold the routed control,
+whose matrix factoring KLU does about four times faster, and take it. The
+sample_hold deck (and the model bench, which runs it) and the header bench at
+slow are known to fail with KLU, and the .noise analyses break with it.
+
+### Cuts
+- **Offset bench, a step ends once every latch has decided.** A B-source
+  watches the five latches, and `stop when` ends the transient once every
+  latch has split by more than 0.85 vdd with its output on the same side,
+  a little past the test each step applies at its end (0.8 vdd). A first
+  try stopped once the product of split and output swing passed 0.4 vdd
+  squared, which let C5 stop at a split of 0.957 V against the 0.96 V that
+  the test needs, with its output a little above vdd (one sample at tt and
+  0.40 V), so that sample lost its figure. The watch now tests the split
+  itself with margin. Also, `reset` drops the saves and stops of a control
+  section, so the steps after it (the high-decision checks, in the bench and
+  at each level of the model's run) saved every node of the bank. The saves
+  are now `.save` lines in the netlist, and the stop is set again after
+  each reset.
+- **Offset bench, a first window of +-8 mV.** The bisection starts over
+  +-8 mV in 7 steps to the same 125 uV, about 3.5 sigma of the largest
+  offset sigma (2.24 mV, fast, 0.07 V). A comparator that decided the same
+  way at every step of its window is searched again over the next 16 mV out,
+  which keeps the last interval of the one before, up to +-40 mV, so a large
+  offset is still found. The stand-in bank's tests find offsets of 11.3,
+  -12.7, 26.1 and -30.6 mV and one 50 uV inside the window's edge. A run is
+  9 steps against 10, and a sample out of the window costs 7 more.
+- Together, on the nominal runs at tt: 16.8 to 14.0 CPU-s at 0.07 V and
+  16.3 to 13.9 s at 0.40 V (ngspice 14.6 to 11.6 s and 14.2 to 11.7 s), with
+  transient iterations of the last two steps from 1219 to 1043 and accepted
+  timepoints from 250 to 184. Five mismatch samples and the nominal run at
+  both levels (12 runs, one at a time) took 227.5 CPU-s before and 154.2 s
+  after. Every offset_mv, systematic_mv and hysteresis_mv of those twelve
+  runs is the same before and after (offset_sigma 1.86 mV of five samples at
+  0.07 V and 0.89 mV at 0.40 V, systematic_offset 0.1875 mV at 0.40 V).
+  The nominal runs at slow and fast, both levels, took 65.7 CPU-s before and
+  54.9 s after, with the same figures (systematic_mv 0.0625 mV at slow and
+  0.1875 mV at fast at both levels, no hysteresis).
+- **Model bench.** It runs the offset bench's own search at both levels, in
+  place of a copy narrowed to +-8 mV, which gave no offset beyond it. A
+  mismatch sample at tt took 31.3 and 29.1 CPU-s against 33.7 and 33.2 s
+  (seeds 1 and 2), with every offset and missing_codes the same. A coarser
+  search there would save one step in nine at each level, about 3 s a
+  sample, and was not tried.
+- **Wake bench, two releases in place of three.** The early release in clk
+  high was bounded by the other two at every corner (table below): its wake
+  time lay 50.5 ns under the clk-low release's, and its rail lead 8.9 to
+  9.3 ns above the runt release's. The runt release now comes first, 0.6 ns
+  before the clk fall at 125.1 ns, and the clk-low release 2 ns after the
+  fall at 375.1 ns, in a deck of 1570 ns against 1820 ns. The deck also
+  takes KLU.
+
+| Corner | Wake, early / runt / clk low (ns) | Rail lead, early / runt / clk low (ns) | CPU s |
+|---|---|---|---|
+| tt | 1104.8 / 1095.5 / 1155.3 | 28.24 / 19.116 / 79.016 | 894 |
+| slow | 1105.5 / 1096.1 / 1156.0 | 21.129 / 12.278 / 72.16 | 958 |
+| fast | 1104.5 / 1095.1 / 1155.0 | 32.707 / 23.363 / 83.265 | 831 |
+
+The table comes from the wake bench of commit 90370ab, default solver, one
+run at each corner (extracted bank, routed control).
+
+The two-release deck with KLU of commit ed443e6, one run at each corner:
+
+| Corner | Wake, runt / clk low (ns) | Rail lead, runt / clk low (ns) | CPU s, before / after | Accepted timepoints | Factor and solve s |
+|---|---|---|---|---|---|
+| tt | 1095.5 / 1155.3 | 19.027 / 79.018 | 894 / 617 | 12597 to 11063 | 162 to 35 |
+| slow | 1096.2 / 1156.0 | 11.856 / 72.16 | 958 / 702 | 12578 to 11064 | 161 to 40 |
+| fast | 1095.1 / 1155.0 | 23.34 / 83.262 | 831 / 637 | 12479 to 10951 | 120 to 36 |
+
+The wake times and the clk-low rail leads are those of the three-release
+runs to 0.1 ns. The runt rail lead fell by 0.09 ns at tt, 0.42 ns at slow
+and 0.02 ns at fast, and rail_lead with it (slow 12.278 to 11.856 ns against
+its limit of 0 ns). A run of the two-release deck at slow with the default
+solver gave the same runt rail lead (11.856 ns), so the drop comes from the
+new timeline, where the runt release follows the power-up with the rail down
+since the start, in place of an earlier wake and 175 ns of sleep, and not
+from KLU. That run took 779 CPU-s (factor and solve 131 s), so at slow the
+shorter deck saved 18 % and KLU a further 10 %. The bench's three runs took
+44.7 CPU-minutes before and 32.6 after.
+
+### After the cuts
+| Bench | Runs | Before | After | How measured |
+|---|---|---|---|---|
+| offset | 186 | 19.0 CPU-s a mismatch run, 16.4 s a nominal one | 12.9 s and 13.7 s | 12 runs at tt and 4 nominal runs at slow and fast, before and after, one at a time |
+| wake | 3 | 44.7 CPU-minutes | 32.6 | one run at each corner, before and after |
+| model, mismatch samples | 30 | 33.5 CPU-s a sample | 30.2 s | seeds 1 and 2 at tt |
+| current | 1 | 482 CPU-s | 334 s | one run at tt, before and after |
+| model, nominal and its fault's rerun | 2 | unchanged but for the offset search | | not run |
+
+In the run of commit 09f039f the offset bench took 61 bench-minutes, the wake
+44, the model 32 and the current 9. Scaled by the CPU times above, the cuts
+take about 19, 12, 1.5 and 3 minutes from them, so the CI of commit 90370ab
+(205.9 CPU-minutes) would come to about 170, and that of commit 09f039f
+(239.0) to about 204. The repairs of N1, N3 and N4 ("VARLIN plan review",
+fourth part) add about 12 step runs at 0.6 CPU-minute, 21 first conversions
+after a sleep at 0.35 and a second pd state of about 9 minutes, which put
+back about 23 minutes. The estimate is then about 193 CPU-minutes on a machine
+as fast as that of the run of commit 90370ab, still over the aim of 150.
+The whole `.ci/run`, the model bench's nominal run and the crossings were
+not run for this change.
+
