@@ -17,10 +17,6 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 * came out within 0.2 nA of a run at reltol=1e-4, which took 46 % longer.
 .options reltol=1e-3
 
-* KLU cut a run at tt from 482 to 334 CPU-s (43.557 and 43.563 uA), because factoring the
-* routed control's matrix is a large share of a gate-level deck.
-.options klu
-
 .tran 0.1n 1420n 0 0.25n
 .save i(vsupply) i(vref_meter) v(xdut.sample) v(vdd)
 

@@ -91,13 +91,16 @@ bdecided decided 0 v = {min(min(min(settled(v(xbank.xc1.decide_p), v(xbank.xc1.d
 .save v(xbank.xf3.decide_p) v(xbank.xf3.decide_n) v(f3)
 .save v(decided)
 
+* Bisections of the first window, to a last interval of 16 mV / 2^bisections.
+.param bisections = 6
+.csparam bisections = {bisections}
 .csparam supply = {vdd}
 .csparam level = {vcm}
 
 .control
 * SEARCH
-* Each threshold is bisected 7 times over a window of 16 mV with the latches holding a low
-* decision, to a last interval of 125 uV. The first window is +-8 mV, about 3.5 times the largest
+* Each threshold is bisected 6 times over a window of 16 mV with the latches holding a low
+* decision, to a last interval of 250 uV. The first window is +-8 mV, about 3.5 times the largest
 * offset sigma of the clean-clone runs (2.24 mV). A comparator that decided the same way at every
 * step of its window may lie beyond it, and is bisected again over the 16 mV beyond, which keep the
 * window's last interval, to +-40 mV, while the others are parked 1 mV below their last interval.
@@ -112,7 +115,7 @@ bdecided decided 0 v = {min(min(min(settled(v(xbank.xc1.decide_p), v(xbank.xc1.d
 stop when v(decided) gt 0
 let span = 16e-3
 let reach = 40e-3
-let interval = span / 2^7
+let interval = span / 2^bisections
 let window = 1e-3
 foreach name c1 c5 f1 f2 f3
   let bottom_{$name} = -span / 2
@@ -240,7 +243,7 @@ while searching
   if stage = 0
     let pass_step = pass_step + 1
   end
-  if pass_step = 7
+  if pass_step = bisections
     let pass_step = 0
     let stage = 1
     foreach name c1 c5 f1 f2 f3

@@ -16,6 +16,7 @@ OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 TEMPERATURES = [5.0 * k for k in range(17)]
 COMPARATORS = ["c1", "c5", "f1", "f2", "f3"]
 OFFSET_LEVELS = (0.07, 0.40)
+MISMATCH_BISECTIONS = 5        # to 0.5 mV over the first 16 mV window
 CODES = 64
 VALID_TO_READ = 20e-9          # code read 20 ns after valid, as in the conversion bench
 HOLD_LEVELS = ("low", "mid", "high")
@@ -125,10 +126,15 @@ def flattened(netlist_text):
     raise BenchError("the netlist holds neither the bank's comparators nor its extracted nets")
 
 
-def offset_deck(text, flat, levels=OFFSET_LEVELS):
+def offset_deck(text, flat, levels=OFFSET_LEVELS, bisections=None):
     """The offset bench's circuit with its bisection run once at each level, in one
     ngspice run, so that both levels see the same mismatch draw. Inner nets of the
-    bank are renamed as signoff renames them in its own decks."""
+    bank are renamed as signoff renames them in its own decks. bisections, where given,
+    replaces the bench's own count of bisections of the first window."""
+    if bisections is not None:
+        text, count = re.subn(r"(?m)^\.param bisections = \d+$", f".param bisections = {int(bisections)}", text)
+        if count != 1:
+            raise BenchError("the offset bench no longer sets its bisections")
     if flat:
         text = re.sub(r"\bxbank\.(x\w+)\.(\w+)", r"xbank.\1_\2", text)
     start = text.find("\n.control")
@@ -571,7 +577,10 @@ def main():
     parameters = ladder_parameters(assignments(output))
 
     # COMPARATOR OFFSETS
-    deck = offset_deck((ROOT / "benches/offset.sp").read_text(), flattened(netlist.read_text()))
+    # A mismatch sample feeds missing_codes alone, so its search stops at 0.5 mV, a
+    # seventh of the smallest LSB, one bisection short of the offset bench's 250 uV.
+    deck = offset_deck((ROOT / "benches/offset.sp").read_text(), flattened(netlist.read_text()),
+                       bisections=MISMATCH_BISECTIONS if mismatch else None)
     output, _ = runner.ngspice("offsets", compose(deck, header, netlist))
     parameters.update(offsets(output))
 

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -442,3 +443,37 @@ def test_model_pedestal_moves_codes(model):
     assert convert(model, [41]) == [32]
     assert convert(model, [41], {"hold_pedestal": 0.01})[0] > 32
     assert convert(model, [41], {"hold_pedestal": -0.01})[0] < 32
+
+
+def test_offset_deck_takes_the_bisections_of_a_mismatch_sample():
+    text = (ROOT / "benches" / "offset.sp").read_text()
+    assert ".param bisections = 6" in bench.offset_deck(text, flat=False)
+    deck = bench.offset_deck(text, flat=False, bisections=5)
+    assert ".param bisections = 5" in deck and ".param bisections = 6" not in deck
+    with pytest.raises(bench.BenchError):
+        bench.offset_deck(text.replace(".param bisections = 6", ".param steps = 6"), flat=False, bisections=5)
+
+
+# Five bisections of the +-8 mV window end on 0.5 mV intervals, so an offset of 1.03 mV
+# without hysteresis reads 1.25 mV, the centre of 1.0 to 1.5 mV, where seven read 1.0625.
+@pytest.mark.parametrize("bisections, expected", [(5, 1.25), (7, 1.0625)])
+def test_fewer_bisections_give_the_coarser_interval(tmp_path, bisections, expected):
+    offsets = {"c1": 1.03, "c5": -2.04, "f1": 0.47, "f2": 2.96, "f3": -3.98}
+    deck = bench.offset_deck((ROOT / "benches" / "offset.sp").read_text(), flat=False, levels=(0.07,),
+                             bisections=bisections)
+    lines = deck.splitlines()
+    header = [lines[0], f".include {ROOT / 'tests' / 'cases' / 'fake_offset_bank.spice'}",
+              ".param vdd = 1.2", ".param vref = 0.5", ".param fake_dead = 0"]
+    header += [f".param fake_offset_{name} = {value * 1e-3}" for name, value in offsets.items()]
+    header += [f".param fake_hysteresis_{name} = 0" for name in offsets]
+    path = tmp_path / "deck.sp"
+    path.write_text("\n".join(header + lines[1:]) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = {}
+    for line in done.stdout.splitlines():
+        match = re.match(r"^\s*offset_(c1|c5|f1|f2|f3)_mv\s*=\s*(\S+)\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    assert values["c1"] == pytest.approx(expected, abs=1e-6)
+    for name, value in offsets.items():
+        assert values[name] == pytest.approx(value, abs=8.0 / 2 ** bisections + 0.01)

@@ -13,9 +13,9 @@ FIGURE = re.compile(r"(\w+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)(?=,|$)")
 COMPARATORS = ["c1", "c5", "f1", "f2", "f3"]
 FAKE_BANK = ROOT / "tests" / "cases" / "fake_offset_bank.spice"
 
-# The last interval of each search is 125 uV wide, so a threshold lies within 62.5 uV of its
+# The last interval of each search is 250 uV wide, so a threshold lies within 125 uV of its
 # centre.
-RESOLUTION_MV = 0.07
+RESOLUTION_MV = 0.13
 
 
 def run_offset(root, out, *settings, cores=1):

@@ -87,6 +87,10 @@ are from the schematic unless a note says otherwise.
   control in co-simulation). A run takes 15 to 22 CPU-seconds, so the row
   adds about 6 CPU-minutes to CI. The four crossings of make crossings are
   given under Corners and crossings.
+- With the floorplan's wire estimates, the flash references parked on the
+  segment ends and C5 in cycle 10 (commit 9bee88e), the 21 runs at tt, slow
+  and fast and the 28 at the four crossings gave the converter's own code
+  at every break again, with the first valid code at 1282 ns.
 - With the old sequence, which strobed the coarse flash one cycle after
   selecting its references, built into a scratch co-simulation library, the
   sleep_step bench read one code high at the 50, 60 and 70 C breaks at slow
@@ -654,7 +658,7 @@ with the extracted bank (6 um tail) and every other block as schematic.
 | decision with the built sources (ns) | 5.99 | 5.46 | 3.93 | 9.96 | 10 |
 | step codes at the 12 points of commit 9cd456c | the converter's own | the converter's own | the converter's own | the converter's own | the converter's own |
 | reference_settling, largest lag (mV) | 0.041 | 0.088 | 0.137 | 0.071 | 0.5 |
-| first codes after a sleep at 10 to 70 C, commit a33f1f2 | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | the converter's own |
+| first codes after a sleep at 10 to 70 C, commits a33f1f2 and 9bee88e | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | 7 15 23 32 39 47 55 | the converter's own |
 
 The rows of step codes at 10 to 70 C and of the decision with the built
 sources come from the step and decision benches of commit b438c80 and
@@ -667,9 +671,10 @@ segment 7 and s3, s5, s6 and s7 of segment 3 (48 runs, extracted bank).
 Codes 8, 16, 24, 31, 39, 47, 55, 59, 27, 28, 29 and 31 came out at every
 crossing, and the largest lag was F1's at the fine strobe 1 mV below s5 of
 segment 3, at fast transistors with slow passives. The first codes after a
-sleep come from the sleep_step bench of commit a33f1f2, before the park and
-the earlier C5 strobe, run once at each crossing, 1 mV below each break and
-1 mV above at 40 C, and are the converter's own at every break too.
+sleep come from the sleep_step bench, run once at each crossing before the
+park and the earlier C5 strobe (commit a33f1f2) and once after (commit
+9bee88e), 1 mV below each break and 1 mV above at 40 C, and are the
+converter's own at every break in both.
 Every block works at every crossing and every figure holds. The decision at
 slow transistors with fast passives is the closest, at 9.98 ns against the
 bank's 10 ns, and slower than the slow corner itself (9.43 ns). Its MIM
@@ -680,6 +685,13 @@ sub_ladder_load figures come from the schematic alone, because that bench
 holds no comparator.
 
 ## Benches
+- **Inner nets of the extracted bank inside the core keep their flat names.**
+  signoff's help says that a deck probes inner nets as in the schematic, but
+  it maps those names only where the deck places the extracted bank itself
+  (the offset and decision benches). Inside the core the step bench must
+  probe the flat name, xdut.xcore.xbank.xf1_inn_s for xf1.inn_s, so a run of
+  it with `--schematic` finds no such node and gives no lag. This is signoff's
+  behaviour, not ours, and nothing of ours fails on it.
 - **`vector(n)` starts filled with 0 to n-1**, so a failed measure still printed
   a figure. Worst cases are formed from measures that exist only when they
   succeed.
@@ -958,3 +970,71 @@ as fast as that of the run of commit 90370ab, still over the aim of 150.
 The whole `.ci/run`, the model bench's nominal run and the crossings were
 not run for this change.
 
+
+### The merged repairs in one clean-clone run, and the second round of cuts
+A clean-clone `.ci/run` of commit 6e69b6e, with the park of the flash
+references, the first conversion after a sleep, the two-state pd bench and
+the cuts above, took 2942 s of wall time and 189.1 CPU-minutes on 8 cores
+(bash `times`), and failed on one row: the current deck with KLU stopped on a
+time step too small at 220 ns at tt ("trouble with node vin") on the merged
+netlists, so supply_current had no value and its run took about 1 minute of
+the total instead of about 8. The current deck keeps the default solver
+again, and gave 43.80 uA at tt in 511 CPU-s (signoff sim after the merge).
+With that run restored the total would have been about 196 CPU-minutes.
+Minutes of each bench in that run, from each run's deck to its log, six
+side by side:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| offset | 186 | 44.4 |
+| wake | 3 | 29.2 |
+| conversion | 51 | 27.1 |
+| step | 36 | 16.8 |
+| sleep_step | 21 | 6.6 |
+| pd | 1 | 5.6 |
+| header | 1 | 5.5 |
+| kickback | 6 | 4.5 |
+| codes | 8 | 3.6 |
+| latency | 1 | 1.3 |
+| sample_hold, loading | 6 | 1.0 |
+
+The model bench's nominal run took 672 CPU-s (conversions 254 s, the
+control's gate-level wake 342 s) and each mismatch sample 30 to 40 s. The four
+faults took 648 s, most of it the model's nominal run again under the crossed
+segment selects. A clean build took 118 CPU-s and pytest 216 CPU-s.
+
+Cuts made after that run:
+- **The conversion bench converts once, the first conversion after reset.**
+  Its operating point is taken with the control in reset, so the ground
+  switch is open, the break taps sit near vref and the flash references and
+  segment ends float down to a few tens of mV. The review found that state
+  further from the conversion values than a far conversion leaves them (its
+  fourth part, N3), so the first conversion from it is at least as hard a
+  start as the far conversion it replaces. The far conversion stays in the
+  step bench, where every point lies 1 mV from the edge it tests, and
+  sleep_step runs the same state at the breaks. The 51 runs gave 0.625 C at
+  every temperature and corner in 17.8 minutes, against 27.1 in the run
+  above (signoff sim, six side by side).
+- **The wake deck's step limit is 0.5 ns instead of 0.25 ns.** The three
+  corners ran (the 1 ns step had stopped at slow while the rail came up) in
+  557, 589 and 525 s at tt, slow and fast, against 617, 702 and 637 s, with
+  the same wake times to 0.01 ns and rail leads within 0.16 ns (slow runt
+  12.009 against 11.856 ns).
+- **The offset bench bisects its first window 6 times, to 250 uV, instead
+  of 7.** Twelve runs at tt (five samples and the nominal run at each vcm)
+  moved every offset by one 62.5 uV step of the old grid or none, and took
+  147 CPU-s against 185 s (signoff sim, three and two at a time). offset_sigma
+  of those five samples read 1.92 against 1.83 mV at 0.07 V and 0.88 against
+  1.08 mV at 0.40 V, and systematic_offset 0.125 against 0.1875 mV.
+- **The model bench's mismatch samples bisect 5 times, to 0.5 mV,** a seventh
+  of the smallest LSB, since those samples feed the stretch row
+  missing_codes alone. The nominal run keeps the offset bench's own search.
+
+Tried and not kept:
+- reltol=1e-3 in the offset deck: 22 % less CPU time, but offsets moved by up
+  to several steps, some runs showed hysteresis that the default tolerance
+  does not, and one run lost its result.
+- reltol=1e-3 in the model's gate-level wake deck: it stopped on a time step
+  too small at the pd fall ("trouble with node clk").
+- A 1 ns step limit in the pd and current decks: both stopped on a time step
+  too small near the reset release at 100 ns.
