@@ -393,21 +393,30 @@ design and the test or run that exercises its failing case. The findings cite
        left s4 3.9 mV short, since F2 then loaded it too.
      - Bench step (rows step_error and reference_settling, every corner):
        the seven inner breaks, s4 of segment 7 after 0 C, and s3 and s5 to
-       s7 of segment 3, on the unsafe side of each. At commit a1d7fab every
-       code was right at tt, slow and fast, and the largest lag was
-       0.356 mV at slow. At the four crossings (commit 9cd456c, outside CI)
-       every code was right and the largest lag was 0.137 mV.
-   * - N5
-     - With vhold 0.14 mV below vin, the sub ladder's load and the lag of
-       N1, a point 1 mV from a sub-ladder tap had about 0.27 mV to spare at
-       slow, so a code row alone was close to its edge before any settling
-       fault was added.
-     - Minor
-     - The row reference_settling measures settling apart from the static
-       errors: each comparator's sampled node at its strobe against the
-       settled value of its own tap in the same run.
-     - Bench step (row reference_settling, 0.5 mV, every corner), with its
-       measurement's tests in tests/test_step_bench.py.
+       s7 of segment 3, on the unsafe side of each. In the clean-clone run
+       of commit 224e716 every code was right at tt, slow and fast, and the
+       largest lag was 0.356 mV at slow. At the four crossings (commit
+       9cd456c, outside CI) every code was right and the largest lag was
+       0.137 mV.
+   * - N2
+     - CI took 201 to 239 CPU-minutes in clean-clone runs on 8 cores,
+       while a 2-core machine needs CI within 3 CPU-hours to finish inside
+       CI's 120 minutes, and this review's other repairs add runs.
+     - Serious
+     - Each bench's time was measured first (ngspice's rusage). The offset
+       search ends each step once every latch has decided, starts over
+       +-8 mV and bisects to 250 uV. The wake bench releases pd twice,
+       because the early release lay inside the other two at every
+       corner, with KLU and a 0.5 ns step limit. The conversion bench
+       converts once, from the state after reset. The step and pd decks
+       take KLU, and the model's mismatch samples bisect to 0.5 mV. KLU in
+       the current deck stopped on the merged netlists and was taken out
+       again. Each cut, its times and the figures it moved are in the
+       design notes.
+     - The CPU time that .ci/run prints: 177.1 CPU-minutes and 2796 s
+       in the clean-clone run of commit 224e716, against 196 estimated
+       for the merged repairs before the second round of cuts. The aim
+       of 150 CPU-minutes is not met.
    * - N3
      - The first conversion after a long sleep, which is every conversion
        of the duty-cycled loop, had no row. In power-down the break taps
@@ -423,8 +432,9 @@ design and the test or run that exercises its failing case. The findings cite
        point taken with pd high, pd released at 140 ns, and the first valid
        code 1 mV on the unsafe side of each inner break against the
        piecewise-linear converter's own code. 0 LSB in all 21 runs at tt,
-       slow and fast. The same points run at the four crossings of make
-       crossings. With the coarse flash strobed one cycle after its
+       slow and fast in the clean-clone run of commit 224e716. The same
+       points gave 0 LSB at the four crossings of make crossings (commit
+       9bee88e, outside CI). With the coarse flash strobed one cycle after its
        references are selected, as before M1, it read one code high at
        50, 60 and 70 C at slow.
    * - N4
@@ -436,9 +446,20 @@ design and the test or run that exercises its failing case. The findings cite
      - The pd bench measures both states in one transient, first with the
        switched outputs left to the clamp (each within 5 % of vdd of
        ground) and then held at 40 to 60 % of vdd, and gives the worse.
-       Held is the worse by 5.8 nA at fast. The cause was not split out,
+       Held is the worse, by 6 nA at fast. The cause was not split out,
        and a likely one is the held nets turning on the NMOS of the
        isolation ANDs that read them, which outweighs the header.
      - Bench pd (row pd_current at fast), which prints both states'
-       currents, 0.9018 uA left to the clamp and 0.9075 uA held in a
-       single run at fast.
+       currents: 0.918 uA left to the clamp and 0.924 uA held in
+       the clean-clone run of commit 224e716.
+   * - N5
+     - With vhold 0.14 mV below vin, the sub ladder's load and the lag of
+       N1, a point 1 mV from a sub-ladder tap had about 0.27 mV to spare at
+       slow, so a code row alone was close to its edge before any settling
+       fault was added.
+     - Minor
+     - The row reference_settling measures settling apart from the static
+       errors: each comparator's sampled node at its strobe against the
+       settled value of its own tap in the same run.
+     - Bench step (row reference_settling, 0.5 mV, every corner), with its
+       measurement's tests in tests/test_step_bench.py.

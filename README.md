@@ -26,11 +26,12 @@ picks one of four sub-segments. Five comparators do the work of fourteen.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 09f039f
+Every figure below comes from one `.ci/run` in a clean clone of commit 224e716
 on 25 December 2026. In signoff/varlin.toml the comparator bank is extracted
 from its drawn layout (capacitance only) and every other analog block is its
-schematic: kit transistors, resistors and capacitors with estimated wire loads
-between the blocks. The control runs in co-simulation in the conversion, step,
+schematic: kit transistors, resistors and capacitors, with the wire estimates
+of the macro's floorplan between the blocks (break taps, fine taps, selects).
+The control runs in co-simulation in the conversion, step, sleep_step,
 latency, codes and kickback benches. In the wake, pd, current and header
 benches it is the routed netlist of the control blocks from the stock OpenROAD
 flow, with their fill and each net's capacitance from the flow's SPEF, on the
@@ -39,30 +40,32 @@ doc/datasheet.md, gives the same figures with their conditions.
 
 | Row | Limit | Result | Worst at | Status | Source |
 |---|---|---|---|---|---|
-| convert_typical, 17 temperatures at typical | at most 2 C | 0.625 C | every temperature | met | extracted bank |
+| convert_typical, 17 temperatures at typical, first conversion after reset | at most 2 C | 0.625 C | every temperature | met | extracted bank |
 | temperature_error, 17 temperatures, every corner | at most 2 C | 0.625 C | every run | met | extracted bank |
-| step_error, 1 mV on the unsafe side of each inner break after the far end | 0 LSB | 0 LSB | every run | met | extracted bank |
+| step_error, 1 mV on the unsafe side of the seven inner breaks, s4 of segment 7 and s3, s5, s6 and s7 of segment 3, after the far end | 0 LSB | 0 LSB | every run | met | extracted bank |
+| reference_settling, each sampled reference at its strobe against its settled tap | at most 0.5 mV | 0.356 mV | slow, 1 mV above s7 of segment 3 | met | extracted bank |
+| sleep_step_error, first code after a sleep, 1 mV on the unsafe side of each inner break | 0 LSB | 0 LSB | every run | met | extracted bank |
 | latency, end of sample to code | at most 1000 ns | 875.1 ns | slow | met | extracted bank |
-| wake, pd release to the first valid code, three release phases | at most 2000 ns | 1156.0 ns | slow, clk low | met | extracted bank, routed control |
+| wake, pd release to the first valid code, runt and clk-low releases | at most 2000 ns | 1156.0 ns | slow, clk low | met | extracted bank, routed control |
 | offset_sigma, 30 samples at vcm 0.07 and 0.40 V, tt, slow and fast | at most 3 mV | 2.24 mV | fast, 0.07 V | met | extracted bank |
-| pd_current, clock running, code 63 held, switched outputs near mid-rail | at most 1 uA | 0.904 uA | fast | met | extracted bank, routed control |
-| supply_current, 1 MS/s | at most 50 uA | 43.6 uA | tt | met | extracted bank, routed control |
+| pd_current, clock running, code 63 held, worse of the outputs left to the clamp and held near mid-rail | at most 1 uA | 0.924 uA | fast | met | extracted bank, routed control |
+| supply_current, 1 MS/s | at most 50 uA | 43.8 uA | tt | met | extracted bank, routed control |
 | model_agreement, 17 temperatures | at most 1 LSB | 0 LSB | tt | met | model against the extracted bank |
 | duty_cycled_current, 1 kS/s (stretch) | at most 1 uA | 0.088 uA | tt | met | model |
-| missing_codes, 30 mismatch samples (stretch) | none | 3 | 4 of 30 samples lose codes | missed, gates nothing | model |
+| missing_codes, 30 mismatch samples (stretch) | none | 3 | 6 of 30 samples lose codes | missed, gates nothing | model |
 | logic_bench | no failure | 0 | | met | control RTL around the model |
 | logic_reset | no unknown output | 0 | | met | control RTL |
 | flow_routing | no violation | 0 | | met | stock OpenROAD flow |
-| flow_setup, both blocks and the paths between them, slow and fast Liberty, 5 % derate | at least 0 ns | 2.61 ns | | met | stock OpenROAD flow, joined timing |
-| flow_hold, the same | at least 0 ns | 0.0705 ns | | met | stock OpenROAD flow, joined timing |
+| flow_setup, both blocks and the paths between them, slow and fast Liberty, 5 % derate | at least 0 ns | 2.4735 ns | | met | stock OpenROAD flow, joined timing |
+| flow_hold, the same | at least 0 ns | 0.0701 ns | | met | stock OpenROAD flow, joined timing |
 | unisolated_inputs, always-on cells reading the switched rail | 0 | 0 | | met | routed always-on block |
 | sub_ladder_load | at most 0.1 C | 0.0703 C | fast | met | schematic |
 | segment_codes, codes 56 to 63 from their centres | 0 LSB | 0 LSB | tt | met | extracted bank |
-| kickback, on vhold, S4 and r1..r3 at each strobe, 0 and 80 C | at most 0.5 mV | 3.55 mV | fast, 0 C | missed, pending | extracted bank |
-| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | 0.450 mV | tt, 80 C | met | extracted bank |
-| systematic_offset, worst of the five at nominal | at most 0.5 mV | 0.1875 mV | | met | extracted bank |
-| rail_lead, switched rail up before awake rises, three release phases | at least 0 ns | 12.3 ns | slow, runt | met | routed control |
-| header_droop, switched rail under the sequencer's clock edges | at most 30 mV | 27.2 mV | slow | met | routed sequencer |
+| kickback, on vhold, S4 and r1..r3 at each strobe, 0 and 80 C | at most 0.5 mV | 3.26 mV | fast, 0 C | missed, pending | extracted bank |
+| hold_residual, vhold from the hold edge to the fine strobe | at most 0.5 mV | 0.453 mV | fast, 80 C | met | extracted bank |
+| systematic_offset, worst of the five at nominal | at most 0.5 mV | 0.125 mV | | met | extracted bank |
+| rail_lead, switched rail up before awake rises, runt and clk-low releases | at least 0 ns | 12.0 ns | slow, runt | met | routed control |
+| header_droop, switched rail under the sequencer's clock edges | at most 30 mV | 26.5 mV | slow | met | routed sequencer |
 | hold_tau | at most 16 ns | 12.6 ns | slow | met | extracted bank as load |
 | hold_pedestal | at most 0.5 mV | 0.293 mV | slow | met | extracted bank as load |
 | hold_droop | at most 0.2 mV | 0.161 mV | slow | met | extracted bank as load |
@@ -81,15 +84,16 @@ rail in the always-on block (row unisolated_inputs), and in
 signoff/varlin_bank.toml two swapped flash references (LVS).
 
 The kickback row is missed and stays on the pending list with its figure, its
-split and the eight recorded attempts in the design notes. The stretch row
+split and the recorded attempts in the design notes. The stretch row
 missing_codes reads 3 in the worst of 30 mismatch samples: with an
 offset sigma of about 2 mV against an LSB of 3.5 to 4.5 mV near the ends of
 the range, a few samples lose codes. The verdict of signoff/varlin.toml is
 SIGNOFF OPEN.
 
-The run took 239.0 CPU-minutes and 3553 s of wall time on 8 cores, over the
-3 CPU-hours that CI is allowed so that a 2-core machine finishes in time. An
-earlier run of nearly the same code (commit 8405c1d) took 201.4 CPU-minutes. The design notes give each bench's share and what was cut.
+The run took 177.1 CPU-minutes and 2796 s of wall time on 8 cores. That is
+within the 3 CPU-hours that CI is allowed, so that a 2-core machine finishes
+in time, but over the aim of 150 CPU-minutes. The design notes give each
+bench's share, each cut with the figures it moved, and what was tried.
 
 ## Use
 

@@ -46,38 +46,43 @@ separate bench input and spans 0 to 80 C at each corner.
 
 ## Electrical characteristics
 
-Every figure comes from `.ci/run` in a clean clone of commit 09f039f, unless
+Every figure comes from `.ci/run` in a clean clone of commit 224e716, unless
 a row names another run. Transistor figures are simulated in ngspice with the
 kit's models. "Extracted" means the comparator bank is extracted from its drawn
 layout (capacitance only), with every other analog block as its schematic and
-estimated wire loads. "Routed" means the control's two blocks are their routed
+the wire estimates of the macro's floorplan between the blocks. "Routed" means the control's two blocks are their routed
 netlists from the stock OpenROAD flow, with their fill and each net's
 capacitance from the flow's SPEF, on the kit's stdcell transistors, behind the
 hand-written power switch. The transfer, error and wake-up plots were drawn
-by `make plots` from the model and wake runs of that same CI run.
+by `make plots` from the model and wake runs of the clean-clone run of commit
+09f039f, before the flash references were parked and C5 moved to cycle 10.
+The model's transfer does not depend on either, and the wake times of that
+run lie within 0.1 ns of this one's.
 
 | Parameter | Conditions | Value | Limit | Source |
 |---|---|---|---|---|
 | Resolution | | 6 bits, 1.25 C per LSB | | |
 | Temperature error, 17 temperatures from 0 to 80 C | every corner | 0.625 C | at most 2 C | extracted, control in co-simulation |
-| Code 1 mV on the unsafe side of each inner break, after the far end of the range | every corner | the converter's own code at all seven breaks | exact | extracted, control in co-simulation |
+| Code 1 mV on the unsafe side of each inner break, of s4 of segment 7 and of s3, s5, s6 and s7 of segment 3, after the far end of the range | every corner | the converter's own code at all 12 points | exact | extracted, control in co-simulation |
+| Sampled reference at its strobe behind its settled tap, largest of the five comparators | every corner, the same 12 points | 0.356 mV (slow) | at most 0.5 mV | extracted, control in co-simulation |
+| First code after a sleep, 1 mV on the unsafe side of each inner break | every corner | the converter's own code at all seven breaks | exact | extracted, control in co-simulation |
 | Latency, end of sample to code | slow | 875.1 ns | at most 1000 ns | extracted, control in co-simulation |
-| Wake, pd release to the first valid code, worst of three release phases | tt / slow / fast | 1155.4 / 1156.0 / 1155.0 ns | at most 2000 ns | extracted, routed |
-| Switched rail up before the synchronizer releases, least of three release phases | tt / slow / fast | 19.1 / 12.3 / 23.4 ns | at least 0 ns | extracted, routed |
+| Wake, pd release to the first valid code, worse of two release phases | tt / slow / fast | 1155.3 / 1156.0 / 1155.0 ns | at most 2000 ns | extracted, routed |
+| Switched rail up before the synchronizer releases, less of two release phases | tt / slow / fast | 19.1 / 12.0 / 23.4 ns | at least 0 ns | extracted, routed |
 | Comparator offset sigma, 30 samples at 0.07 and 0.40 V | worst of tt, slow, fast | 2.24 mV | at most 3 mV | extracted, mismatch |
-| Comparator offset, worst of the five after either decision | nominal, every corner | 0.1875 mV | at most 0.5 mV | extracted |
+| Comparator offset, worst of the five after either decision, 250 uV resolution | nominal, every corner | 0.125 mV | at most 0.5 mV | extracted |
 | Decision time, 1 mV overdrive at 0.40 V | slow | 9.41 ns | at most 10 ns | extracted bank alone |
-| Supply plus reference current at 1 MS/s | tt | 43.6 uA | at most 50 uA | extracted, routed |
-| Power-down current, clock running | fast | 0.904 uA | at most 1 uA | extracted, routed |
+| Supply plus reference current at 1 MS/s | tt | 43.8 uA | at most 50 uA | extracted, routed |
+| Power-down current, clock running, worse of two states of the switched outputs | fast | 0.924 uA | at most 1 uA | extracted, routed |
 | Average current at 1 kS/s, duty-cycled | tt | 0.088 uA | at most 1 uA (stretch) | model |
-| Missing codes, 1024-point ramp, 30 mismatch samples | tt | 3 in the worst sample, codes lost in 4 of 30 | none (stretch, missed) | model |
-| INL / DNL against the piecewise-linear converter, 1024-point ramp | tt, nominal | 0.106 / 0.094 LSB | | model |
-| INL / DNL, worst of 30 mismatch samples | tt | 1.11 / 1.36 LSB | | model |
+| Missing codes, 1024-point ramp, 30 mismatch samples | tt | 3 in the worst sample, codes lost in 6 of 30 | none (stretch, missed) | model |
+| INL / DNL against the piecewise-linear converter, 1024-point ramp | tt, nominal | 0.101 / 0.094 LSB | | model |
+| INL / DNL, worst of 30 mismatch samples, offsets to 0.5 mV | tt | 1.11 / 1.44 LSB | | model |
 | Model against transistors, 17 temperatures | tt | 0 LSB | at most 1 LSB | model and extracted |
 | Hold tracking time constant | slow | 12.6 ns | at most 16 ns | schematic, extracted bank as load |
 | Hold pedestal / droop | worst corner | 0.293 / 0.161 mV | at most 0.5 / 0.2 mV | schematic, extracted bank as load |
-| Switched rail droop under the sequencer's clock edges | slow | 27.2 mV | at most 30 mV | routed sequencer, header |
-| Kickback on vhold, S4 and r1..r3, 0 and 80 C | fast, 0 C | 3.55 mV | at most 0.5 mV | extracted (missed) |
+| Switched rail droop under the sequencer's clock edges | slow | 26.5 mV | at most 30 mV | routed sequencer, header |
+| Kickback on vhold, S4 and r1..r3, 0 and 80 C | fast, 0 C | 3.26 mV | at most 0.5 mV | extracted (missed) |
 
 The model's INL and DNL are its code edges against those of the ideal
 piecewise-linear converter, so the nominal figures are the ramp's step of
@@ -127,16 +132,17 @@ where the clock stop passes a runt first edge that still clocks the
 synchronizer, and 2 ns after one, with clk low. At slow the runt clocks the
 synchronizer when pd falls 0.40 ns or more before the clk fall, and not at
 0.35 ns, where the release counts as one with clk low. The diagram shows the
-release with clk low. The early column of the table comes from a third
-release, 10 ns before a clk fall, which the bench ran in the run of commit
-09f039f and has since dropped, because its figures lay inside those of the
-other two at every corner.
+release with clk low. A third release, 10 ns early in clk high, was dropped
+from the bench because at every corner its wake time lay 50.5 ns under the
+clk-low release's and its rail lead about 9 ns over the runt's (1104.8,
+1105.5 and 1104.5 ns, 28.2, 21.1 and 32.7 ns at tt, slow and fast, wake bench
+of commit 90370ab).
 
-| Corner | pd release to first valid code: early, runt, clk low | Rail up before awake: early, runt, clk low |
+| Corner | pd release to first valid code: runt, clk low | Rail up before awake: runt, clk low |
 |---|---|---|
-| tt | 1104.9, 1095.5, 1155.4 ns | 28.2, 19.1, 79.0 ns |
-| slow | 1105.5, 1096.1, 1156.0 ns | 21.1, 12.3, 72.2 ns |
-| fast | 1104.5, 1095.1, 1155.0 ns | 32.7, 23.4, 83.3 ns |
+| tt | 1095.4, 1155.3 ns | 19.1, 79.1 ns |
+| slow | 1096.1, 1156.0 ns | 12.0, 72.3 ns |
+| fast | 1095.1, 1155.0 ns | 23.4, 83.3 ns |
 
 The first valid code comes 18 clock periods after pd falls with clk high and
 19 with clk low, within 19 periods (1.19 us) in either phase. The runt release
@@ -156,15 +162,16 @@ ideal reads an error of 0.625 C.
 
 | Condition | Value | Source |
 |---|---|---|
-| 1 MS/s, tt, vdd and vref together | 43.6 uA | extracted, routed |
+| 1 MS/s, tt, vdd and vref together | 43.8 uA | extracted, routed |
 | 1 kS/s duty-cycled, tt | 0.088 uA | model, with parameters from block simulations at tt |
-| Power-down, fast (ff, 1.32 V, 95 C), clk running, code 63 held | 0.904 uA | extracted, routed |
+| Power-down, fast (ff, 1.32 V, 95 C), clk running, code 63 held | 0.924 uA | extracted, routed |
 
 The break ladder draws about 20 uA from vref while the macro converts, and
 its ground switch opens in power-down. The power-down figure is taken with the
-code register holding 63, whose flops leak most, and with every output of the
-switched domain pulled toward vdd/2 through 10 kOhm once its rail is clamped
-(they sit at 0.55 V), so that the isolation gates show any crowbar current.
+code register holding 63, whose flops leak most, and is the worse of two
+states of the switched domain's outputs once its rail is clamped: left to the
+clamp (0.918 uA) and pulled toward vdd/2 through 10 kOhm, where the
+isolation gates show any crowbar current (0.924 uA).
 
 ## Digital timing
 
@@ -174,15 +181,15 @@ Liberty with a 5 % derate (flow bench, same run).
 
 | Path | Min | Max | Unit |
 |---|---|---|---|
-| clk to code[5:0] | 0.395 | 1.084 | ns |
-| clk to valid | 0.592 | 1.769 | ns |
-| pd to the header gate sleep | 0.153 | 0.517 | ns |
-| pd to the reset pins of the registers | 0.047 | 2.831 | ns |
+| clk to code[5:0] | 0.397 | 1.092 | ns |
+| clk to valid | 0.537 | 1.750 | ns |
+| pd to the header gate sleep | 0.159 | 0.555 | ns |
+| pd to the reset pins of the registers | 0.055 | 2.508 | ns |
 
 rst_n is released through the synchronizer. Against an input delay of 12.5 ns
 its recovery slack is 49.9 ns, and against 1.0 ns its removal slack is
-0.465 ns. The worst setup slack of the control is 2.61 ns and the worst hold
-slack 0.0705 ns, inside the always-on block's synchronizer.
+0.455 ns. The worst setup slack of the control is 2.4735 ns and the worst hold
+slack 0.0701 ns, inside the always-on block's synchronizer.
 
 ## Layout
 
@@ -191,8 +198,8 @@ slack 0.0705 ns, inside the always-on block's synchronizer.
 | Block | Area | Source |
 |---|---|---|
 | varlin_comparator_bank, drawn with KLayout from the kit's PCells | 11430 um2 | DRC clean, LVS match |
-| varlin_control, always-on | 9597 um2 die, 55 cells and 242 fill cells | stock OpenROAD flow, 20 % utilization |
-| varlin_sequencer, switched | 11227 um2 die, 131 cells and 247 fill cells | stock OpenROAD flow, 40 % utilization |
+| varlin_control, always-on | 9668 um2 die, 57 cells and 243 fill cells | stock OpenROAD flow, 20 % utilization |
+| varlin_sequencer, switched | 11254 um2 die, 126 cells and 254 fill cells | stock OpenROAD flow, 40 % utilization |
 
 Only the comparator bank and the two control blocks are drawn. The
 sample-and-hold, the ladders, the multiplexers, the power switch and the

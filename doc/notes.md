@@ -1038,3 +1038,40 @@ Tried and not kept:
   too small at the pd fall ("trouble with node clk").
 - A 1 ns step limit in the pd and current decks: both stopped on a time step
   too small near the reset release at 100 ns.
+
+### The clean-clone run after the second round of cuts
+`.ci/run` in a clean clone of commit 224e716, with an empty HOME, on 8 cores,
+took 2796 s of wall time and 177.1 CPU-minutes (bash `times`), within the
+3 CPU-hours that CI is allowed and 27 minutes over the aim of 150. It ended
+SIGNOFF OPEN on signoff/varlin.toml (only kickback fails, pending) and SIGNOFF
+PASS on signoff/varlin_bank.toml, with every planted fault caught. Minutes of
+each bench in that run, from each run's deck to its log, six side by side:
+
+| Bench | Runs | Minutes |
+|---|---|---|
+| offset | 186 | 38.9 |
+| wake | 3 | 26.5 |
+| step | 36 | 18.2 |
+| conversion | 51 | 15.0 |
+| current | 1 | 8.5 |
+| pd | 1 | 6.4 |
+| sleep_step | 21 | 6.1 |
+| kickback | 6 | 5.3 |
+| header | 1 | 5.0 |
+| codes | 8 | 4.5 |
+| latency | 1 | 1.1 |
+| sample_hold, loading | 6 | 1.0 |
+
+The model bench's nominal run took 648 CPU-s and each mismatch sample about
+23 s (30 to 40 s before), the four faults 659 s and pytest 133 s of wall time.
+The figures that the cuts moved, against the run of commit 6e69b6e:
+offset_sigma 2.238 against 2.238 mV (fast, 0.07 V), systematic_offset 0.125
+against 0.1875 mV, rail_lead 12.0 against 12.004 ns (slow, runt), and
+missing_codes, the stretch row, still 3 in the worst sample but with codes
+lost in 6 of 30 samples against 4, since the samples' offsets now lie on a
+0.5 mV grid. The conversion rows read 0.625 C at every temperature and
+corner in both. The rest of the 177 minutes is the model bench (about 22), the faults, the
+build and pytest. What remains to cut toward 150 is, in order of size, the
+offset bench's 186 runs, whose bisection is near the fewest steps for its
+resolution, the wake bench's gate-level conversion after each release, and
+the model's gate-level wake, which its fault reruns.
