@@ -16,7 +16,6 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 * The routed control's benches take ngspice's default tolerance. At fast the pd figure
 * came out within 0.2 nA of a run at reltol=1e-4, which took 46 % longer.
 .options reltol=1e-3
-
 .tran 0.1n 1420n 0 0.25n
 .save i(vsupply) i(vref_meter) v(xdut.sample) v(vdd)
 

@@ -43,8 +43,8 @@ xdut vin vref clk rst_n pd code0 code1 code2 code3 code4 code5 valid vdd 0 varli
 
 * With a 1 ns maximum step, runs at slow that released pd 0.35 and 0.8 ns before the
 * clk fall stopped on a time step too small while the rail came up. 0.5 ns runs at every
-* corner, 10 to 16 % faster than 0.25 ns, with the same wake times and rail leads within
-* 0.16 ns.
+* corner, about 10 % faster than 0.25 ns, with the same wake times and rail leads within
+* 0.03 ns.
 .tran 0.1n 1570n 0 0.5n
 .save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(valid) v(vdd) v(pd) v(clk)
 + v(xdut.vdd_seq) v(xdut.awake) v(xdut.sample) v(xdut.strobe_c1) v(xdut.strobe_c5) v(xdut.strobe_f)

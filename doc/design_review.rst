@@ -408,7 +408,9 @@ design and the test or run that exercises its failing case. The findings cite
        +-8 mV and bisects to 250 uV. The wake bench releases pd twice,
        because the early release lay inside the other two at every
        corner, with KLU and a 0.5 ns step limit. The conversion bench
-       converts once, from the state after reset. The step and pd decks
+       converts once, from the state after reset, which drops the far
+       conversion's stress from above at 0 to 35 C (the step bench keeps
+       it, as the design notes say). The step and pd decks
        take KLU, and the model's mismatch samples bisect to 0.5 mV. KLU in
        the current deck stopped on the merged netlists and was taken out
        again. Each cut, its times and the figures it moved are in the

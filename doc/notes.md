@@ -1007,25 +1007,36 @@ Cuts made after that run:
 - **The conversion bench converts once, the first conversion after reset.**
   Its operating point is taken with the control in reset, so the ground
   switch is open, the break taps sit near vref and the flash references and
-  segment ends float down to a few tens of mV. The review found that state
-  further from the conversion values than a far conversion leaves them (its
-  fourth part, N3), so the first conversion from it is at least as hard a
-  start as the far conversion it replaces. The far conversion stays in the
-  step bench, where every point lies 1 mV from the edge it tests, and
-  sleep_step runs the same state at the breaks. The 51 runs gave 0.625 C at
-  every temperature and corner in 17.8 minutes, against 27.1 in the run
-  above (signoff sim, six side by side).
+  segment ends float down to a few tens of mV. From 40 to 80 C this start
+  is at least as far from the references as the far conversion at 0 C that
+  it replaces, since they rise from below in both. From 0 to 35 C it is not:
+  the far conversion at 80 C left the references near 0.4 V, falling onto
+  their taps, while after reset they rise from 0.05 V by less. That stress
+  from above is no longer in the conversion rows. It stays in the step bench,
+  whose breaks at 10, 20 and 30 C and points in segment 3 all follow a
+  conversion at 80 C 1 mV from the edge they test, and in reference_settling.
+  The conversion rows judge the code at a code edge, where an error of
+  2 C needs two codes off, about 7 mV, against lags of at most 0.36 mV
+  (reference_settling), so the far conversion there could not change the
+  figure. Restoring it for 0 to 35 C would cost about 5.6 CPU-minutes.
+  The 51 runs gave 0.625 C at every temperature and corner in 17.8 minutes,
+  against 27.1 in the run above (signoff sim, six side by side), and 15.0
+  minutes in the clean-clone run of commit 224e716.
 - **The wake deck's step limit is 0.5 ns instead of 0.25 ns.** The three
-  corners ran (the 1 ns step had stopped at slow while the rail came up) in
-  557, 589 and 525 s at tt, slow and fast, against 617, 702 and 637 s, with
-  the same wake times to 0.01 ns and rail leads within 0.16 ns (slow runt
-  12.009 against 11.856 ns).
+  corners ran (the 1 ns step had stopped at slow while the rail came up). In
+  the clean-clone runs of commits 6e69b6e (0.25 ns) and 224e716 (0.5 ns) on
+  the same netlists, the wake times agree to 0.01 ns and the rail leads to
+  0.03 ns (slow runt 12.004 and 12.009 ns), and the three runs took 29.2 and
+  26.5 minutes.
 - **The offset bench bisects its first window 6 times, to 250 uV, instead
-  of 7.** Twelve runs at tt (five samples and the nominal run at each vcm)
-  moved every offset by one 62.5 uV step of the old grid or none, and took
-  147 CPU-s against 185 s (signoff sim, three and two at a time). offset_sigma
-  of those five samples read 1.92 against 1.83 mV at 0.07 V and 0.88 against
-  1.08 mV at 0.40 V, and systematic_offset 0.125 against 0.1875 mV.
+  of 7.** In twelve runs at tt (five samples and the nominal run at each vcm)
+  every offset moved by 62.5 uV, from the centre of a 125 uV interval to that
+  of the 250 uV interval around it. The runs took 147 CPU-s against 185 s
+  (signoff sim, three and two at a time beside other simulations, so the
+  difference is rough). offset_sigma of those five samples read 1.92 against
+  1.86 mV at 0.07 V and 0.884 against 0.886 mV at 0.40 V, and
+  systematic_offset 0.125 against 0.1875 mV. In the clean-clone runs of
+  commits 6e69b6e and 224e716 the 186 runs took 44.4 and 38.9 minutes.
 - **The model bench's mismatch samples bisect 5 times, to 0.5 mV,** a seventh
   of the smallest LSB, since those samples feed the stretch row
   missing_codes alone. The nominal run keeps the offset bench's own search.
@@ -1065,7 +1076,7 @@ each bench in that run, from each run's deck to its log, six side by side:
 The model bench's nominal run took 648 CPU-s and each mismatch sample about
 23 s (30 to 40 s before), the four faults 659 s and pytest 133 s of wall time.
 The figures that the cuts moved, against the run of commit 6e69b6e:
-offset_sigma 2.238 against 2.238 mV (fast, 0.07 V), systematic_offset 0.125
+offset_sigma 2.240 against 2.238 mV (fast, 0.07 V), systematic_offset 0.125
 against 0.1875 mV, rail_lead 12.0 against 12.004 ns (slow, runt), and
 missing_codes, the stretch row, still 3 in the worst sample but with codes
 lost in 6 of 30 samples against 4, since the samples' offsets now lie on a
